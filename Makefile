@@ -1,0 +1,65 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+TIMING_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+CELLS := iref dzcomp salatch parray
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/dldo_ctrl_cosim.so
+GATES := build/logic/dldo_ctrl.spice
+CONTROL_PORTS := clk32k reset_n test_mode test_clk test_data cmp_lo cmp_hi decision ready delay_out \
+  code6 code5 code4 code3 code2 code1 code0 clk_sa delay_in cmp_lo_pin cmp_hi_pin
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+LOAD ?= 1u
+STEP ?= 20u
+
+.PHONY: all netlists cosim gates unit signoff test typ clean
+
+all: netlists cosim gates
+
+netlists: $(NETLISTS)
+
+# xschem can exit 0 without writing a netlist, so the target is checked
+build/xschem/%.spice: blocks/%.sch $(wildcard blocks/*.sym) $(wildcard blocks/*.sch)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { echo "no netlist written for $*"; cat build/xschem/$*.log; exit 1; }
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/dldo_ctrl.sv rtl/dldo_ctrl_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b vlnggen -- --top-module dldo_ctrl_cosim ../../rtl/dldo_ctrl.sv ../../rtl/dldo_ctrl_cosim.v > vlnggen.log 2>&1
+	@test -s $@ || { echo "Verilator library not built"; tail -20 build/cosim/vlnggen.log; exit 1; }
+
+gates: $(GATES)
+
+build/logic/dldo_ctrl.v: rtl/dldo_ctrl.sv scripts/synth.ys
+	@mkdir -p build/logic
+	cp $(TIMING_LIBRARY) build/logic/cells.lib
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s scripts/synth.ys
+
+$(GATES): build/logic/dldo_ctrl.v tools/gate_spice.py
+	$(PYTHON) tools/gate_spice.py $< $(CELL_LIBRARY) --top dldo_ctrl --ports "$(CONTROL_PORTS)" -o $@
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
+
+test: all unit signoff
+
+typ: all
+	@mkdir -p build/typ
+	$(PYTHON) tools/typ_deck.py --load $(LOAD) --step $(STEP) --out build/typ/typ.sp
+	cd build/typ && ngspice -b typ.sp > typ.log 2>&1 || { tail -20 typ.log; exit 1; }
+	$(PYTHON) tools/measure.py $(if $(filter 0,$(STEP)),steady,loadstep) build/typ/waves.txt
+
+clean:
+	rm -rf build

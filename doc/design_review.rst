@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and were given only the
+specification and the plan. Each fault below was shown with a concrete failing case. The second part
+of the table holds cases found later by reading the plan, which are checked by the shortest
+simulation that shows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - A search signed by VOUT - VREF (the integral of the current error) cycled every 38 us between
+       the comparators after the 1 to 20 uA step at tt.
+     - blocker
+     - The search steps only on deadzone events and halves its step when the side reverses, down to
+       half an LSB.
+     - row loadstep_quiet; model step sweep 5 to 90 uA
+     - loadstep yes, model no
+   * - 2
+     - A search started only by a rising comparator edge reached 63 units at most. A 60 uA step, or
+       power-up into 30 uA with CMP_LO high at reset release, left VOUT at 0 V.
+     - blocker
+     - The latch re-fires every 20 us while a comparator stays high. A comparator already high at
+       reset release or test-mode exit counts as an event.
+     - logic bench cases; ``make typ STEP=60u``
+     - no
+   * - 3
+     - A run-length rule in the linear search gave a clock-period mean of -46 mV at 0.88 uA units
+       for some load fractions, whatever the run length.
+     - blocker
+     - Half-LSB dither and an integrator of one eighth of a half LSB per period.
+     - rows mean_1ua and stable_1ua
+     - yes
+   * - 4
+     - A unit-current window of 0.79 to 1.0 uA is narrower than an untrimmed reference's spread, and
+       1.48 uA units gave a 56 mV clock-period mean.
+     - blocker
+     - The half unit is applied in the high phase of CLK32K only. The window is 0.79 to 1.5 uA.
+     - array_dc prints the unit current at each corner; steady at fast_hot
+     - yes
+   * - 5
+     - An unclamped base wound to -131 (or wrapped to 127) after 30 ms at 1 nA, so a 20 uA wake-up
+       collapsed VOUT.
+     - serious
+     - The base saturates at 0 and 254 half units.
+     - logic bench, 1 nA for 30 ms then 20 uA
+     - no
+   * - 6
+     - With a unit sigma of 3 % the 63 to 64 carry had a margin of 2.96 sigma.
+     - serious
+     - Unit sigma at most 1.5 %, 5 sigma at the carry.
+     - row array_monotonic, 30 samples a corner
+     - yes
+   * - 7
+     - A current-starved comparator output took 3 to 5 us to reach mid-rail on 15 to 20 fF of logic
+       inputs, adding to the undershoot and drawing crowbar current.
+     - serious
+     - A restoring output stage with edges under 10 ns that draws current only while it switches.
+     - dzcomp_delay testbench, loaded by the logic's input cells
+     - yes
+   * - 8
+     - Fifteen flip-flops clocked at 32 kHz draw 10.5 nA, not the 7 nA budgeted.
+     - serious
+     - Logic budget of 11 nA and clock gating.
+     - quiescent testbench prints the logic's current apart
+     - yes
+   * - 9
+     - A testbench starting from the reference's zero-current operating point would pass the current
+       rows on a dead circuit.
+     - serious
+     - Every closed-loop testbench powers up from VIN at 0 V. iref_start uses 1 us, 1 ms and 100 ms
+       ramps.
+     - row iref_startup; a planted fault that removes the start-up
+     - row yes, fault no
+   * - 10
+     - With the switch on the VIN side, turning on 48 units injects about 0.9 pC into the limiter
+       gate line held by a 4 nA replica, a 75 mV error for hundreds of microseconds.
+     - serious
+     - The switch sits on the VOUT side of the limiter.
+     - array_step testbench, code 1 to 49 settled within 1 us
+     - yes
+   * - 11
+     - The CI time budget rested on an untimed 1 ms gate-level transient.
+     - minor
+     - One gate-level efficiency run at fast_hot is timed first.
+     - timing of the efficiency run
+     - yes
+   * - 12
+     - At slow_cold with a 40 uA load, a 25 uA kick held for a 4 us comparator delay carries VOUT
+       from one threshold past the other, and the two comparators take turns for ever while the
+       alternating half-LSB steps cancel.
+     - serious
+     - Comparator firing and release delays kept short enough that kick current times delay over
+       1 nF stays well inside the deadzone at every corner.
+     - steady runs at 40 and 70 uA that require no firing
+     - see below

@@ -1,0 +1,154 @@
+module dldo_ctrl (
+  input  logic       clk32k,
+  input  logic       reset_n,
+  input  logic       test_mode,
+  input  logic       test_clk,
+  input  logic       test_data,
+  input  logic       cmp_lo,
+  input  logic       cmp_hi,
+  input  logic       decision,
+  input  logic       ready,
+  input  logic       delay_out,
+  output logic [6:0] code,
+  output logic       clk_sa,
+  output logic       delay_in,
+  output logic       cmp_lo_pin,
+  output logic       cmp_hi_pin
+);
+
+  localparam logic [7:0] BaseMax   = 8'd254;
+  localparam logic [5:0] StepFirst = 6'd32;
+  localparam logic [4:0] QuietRun  = 5'd16;
+  localparam int         Kick      = 32;
+
+  logic [7:0] base;
+  logic [2:0] fraction;
+  logic       dither;
+  logic [5:0] step;
+  logic       side_low;
+  logic [4:0] quiet;
+  logic [6:0] test_code;
+
+  logic       recent_set, recent_clear, recent;
+  logic       tick_request, comparator_request, rearm_request, fresh;
+  logic       comparator_any, request_clear, same_side;
+
+  assign comparator_any = cmp_lo | cmp_hi;
+  assign recent         = recent_set ^ recent_clear;
+  assign same_side      = (cmp_lo & side_low) | (cmp_hi & ~side_low);
+  assign request_clear  = ready | ~reset_n;
+  assign delay_in       = recent;
+
+  // latch firing requests, each cleared once the latch is ready
+  always_ff @(posedge clk32k or posedge request_clear)
+    if (request_clear) tick_request <= 1'b0;
+    else               tick_request <= ~comparator_any;
+
+  always_ff @(posedge comparator_any or posedge request_clear)
+    if (request_clear) comparator_request <= 1'b0;
+    else               comparator_request <= ~(recent & same_side);
+
+  // re-fire after the delay has reset, so that its next rising edge is clean
+  always_ff @(negedge delay_out or posedge request_clear)
+    if (request_clear) rearm_request <= 1'b0;
+    else               rearm_request <= comparator_any;
+
+  // reset release and test-mode exit fire the latch once
+  logic fresh_set;
+  assign fresh_set = ~reset_n | test_mode;
+
+  always_ff @(posedge ready or posedge fresh_set)
+    if (fresh_set) fresh <= 1'b1;
+    else           fresh <= 1'b0;
+
+  assign clk_sa = reset_n & ~test_mode &
+                  (tick_request | comparator_request | rearm_request | fresh);
+
+  // recent step, set on ready and cleared by the delay, as two toggles
+  logic event_step;
+  assign event_step = comparator_any;
+
+  always_ff @(posedge ready or negedge reset_n)
+    if (!reset_n)        recent_set <= 1'b0;
+    else if (event_step) recent_set <= ~recent_clear;
+
+  always_ff @(posedge delay_out or negedge reset_n)
+    if (!reset_n) recent_clear <= 1'b0;
+    else          recent_clear <= recent_set;
+
+  // search and dither share one saturating adder on the base and its fraction
+  logic [7:0]  base_start;
+  logic [5:0]  step_next;
+  logic        raise;
+  logic [10:0] level, delta;
+  logic [11:0] level_next;
+  logic [10:0] level_limited;
+
+  assign base_start = fresh ? {test_code, 1'b0} : base;
+  assign level      = {base_start, fresh ? 3'd0 : fraction};
+
+  always_comb begin
+    if (step == 6'd0 || quiet == QuietRun)
+      step_next = StepFirst;
+    else if (cmp_lo != side_low)
+      step_next = (step > 6'd1) ? step >> 1 : 6'd1;
+    else
+      step_next = step;
+  end
+
+  assign raise      = event_step ? cmp_lo : decision;
+  assign delta      = event_step ? {2'b00, step_next, 3'b000} : 11'd1;
+  assign level_next = raise ? {1'b0, level} + {1'b0, delta} : {1'b0, level} - {1'b0, delta};
+
+  always_comb begin
+    if (!raise && level_next[11])                 level_limited = 11'd0;
+    else if (raise && level_next[10:3] > BaseMax) level_limited = {BaseMax, 3'b111};
+    else                                          level_limited = level_next[10:0];
+  end
+
+  always_ff @(posedge ready or negedge reset_n)
+    if (!reset_n) begin
+      base     <= 8'd0;
+      fraction <= 3'd0;
+      dither   <= 1'b0;
+      step     <= 6'd0;
+      side_low <= 1'b0;
+      quiet    <= 5'd0;
+    end else begin
+      {base, fraction} <= level_limited;
+      if (event_step) begin
+        step     <= step_next;
+        side_low <= cmp_lo;
+        quiet    <= 5'd0;
+      end else begin
+        dither <= decision;
+        if (quiet != QuietRun) quiet <= quiet + 5'd1;
+      end
+    end
+
+  // test access
+  always_ff @(posedge test_clk or negedge reset_n)
+    if (!reset_n)       test_code <= 7'd0;
+    else if (test_mode) test_code <= {test_code[5:0], test_data};
+
+  assign cmp_lo_pin = test_mode & cmp_lo;
+  assign cmp_hi_pin = test_mode & cmp_hi;
+
+  // array code: base plus dither in half units, the odd half applied in the clock's high phase
+  logic [8:0] code_mean;
+  logic [8:0] code_kicked;
+
+  assign code_mean = ({1'b0, base_start} + {7'd0, dither & ~fresh & clk32k, (dither & ~fresh) ^ clk32k}) >> 1;
+
+  always_comb begin
+    if (cmp_lo)      code_kicked = code_mean + 9'(Kick);
+    else if (cmp_hi) code_kicked = (code_mean > 9'(Kick)) ? code_mean - 9'(Kick) : 9'd0;
+    else             code_kicked = code_mean;
+  end
+
+  // the array stays off while reset is asserted, kick included
+  assign code = !reset_n  ? 7'd0 :
+                test_mode ? test_code :
+                (code_kicked > 9'd127) ? 7'd127 : code_kicked[6:0];
+
+endmodule

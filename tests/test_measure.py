@@ -1,0 +1,187 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+PERIOD = 1 / 32768
+VIN = 1.5
+
+
+def clock(time):
+    return np.where((time % PERIOD) < PERIOD / 2, VIN, 0.0)
+
+
+def waves(time, **columns):
+    base = {
+        "time": time,
+        "vin": np.full_like(time, VIN),
+        "clk32k": clock(time),
+        "vout": np.full_like(time, 1.0),
+        "cmp_lo": np.zeros_like(time),
+        "cmp_hi": np.zeros_like(time),
+        "i_supply": np.full_like(time, 1e-6),
+        "i_load": np.full_like(time, 1e-6),
+        "load_demand": np.full_like(time, 1e-6),
+    }
+    base.update(columns)
+    return base
+
+
+def grid(periods, points=400):
+    return np.linspace(0, periods * PERIOD, periods * points + 1)
+
+
+def pulses(time, starts, width=1e-6):
+    signal = np.zeros_like(time)
+    for start in starts:
+        signal[(time >= start) & (time < start + width)] = VIN
+    return signal
+
+
+def test_rising_edges_ignore_falling_edges():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time > 2) & (time < 5), 1.0, 0.0)
+    edges = measure.rising_edges(time, signal, 0.5)
+    assert len(edges) == 1
+    assert edges[0] == pytest.approx(2.0, abs=0.02)
+
+
+def test_average_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert measure.average(time, time, 0.2, 0.6) == pytest.approx(0.4)
+
+
+def test_steady_known_error_and_sign():
+    time = grid(20)
+    high = 1.0 + 0.020 * ((time > 15 * PERIOD) & (time < 16 * PERIOD))
+    assert measure.steady(waves(time, vout=high))["mean_error_mv"] == pytest.approx(20, rel=0.03)
+    low = 1.0 - 0.030 * ((time > 15 * PERIOD) & (time < 16 * PERIOD))
+    assert measure.steady(waves(time, vout=low))["mean_error_mv"] == pytest.approx(30, rel=0.03)
+
+
+def test_steady_half_period_error_is_half():
+    time = grid(20)
+    vout = 1.0 + 0.040 * ((time > 15 * PERIOD) & (time < 15.5 * PERIOD))
+    assert measure.steady(waves(time, vout=vout))["mean_error_mv"] == pytest.approx(20, rel=0.03)
+
+
+@pytest.mark.parametrize("order", [(0.010, -0.025), (-0.025, 0.010)])
+def test_steady_picks_the_worst_in_either_order(order):
+    time = grid(20)
+    vout = np.full_like(time, 1.0)
+    vout[(time > 13 * PERIOD) & (time < 14 * PERIOD)] += order[0]
+    vout[(time > 16 * PERIOD) & (time < 17 * PERIOD)] += order[1]
+    assert measure.steady(waves(time, vout=vout))["mean_error_mv"] == pytest.approx(25, rel=0.03)
+
+
+def test_steady_counts_events_in_the_window_only():
+    time = grid(20)
+    lo = pulses(time, [2 * PERIOD, 14 * PERIOD, 18 * PERIOD])
+    hi = pulses(time, [16.2 * PERIOD])
+    assert measure.steady(waves(time, cmp_lo=lo, cmp_hi=hi))["deadzone_events"] == 3
+
+
+def test_loadstep_known_dip_and_recovery():
+    time = grid(60)
+    step = 10 * PERIOD
+    demand = np.where(time < step, 1e-6, 20e-6)
+    after = np.clip(time - step, 0, None)
+    vout = 1.0 - 0.150 * (time >= step) * np.exp(-after / (4 * PERIOD))
+    figures = measure.loadstep(waves(time, vout=vout, load_demand=demand))
+    assert figures["undershoot_mv"] == pytest.approx(150, rel=0.01)
+    # the mean of a period falls below 40 mV once the exponential has decayed past about 5 periods
+    assert 4 * PERIOD * 1e6 < figures["recovery_us"] < 7 * PERIOD * 1e6
+    assert figures["recovered"] == 1
+
+
+def test_loadstep_never_recovered_reports_the_whole_run():
+    time = grid(60)
+    step = 10 * PERIOD
+    vout = np.where(time < step, 1.0, 0.9)
+    figures = measure.loadstep(waves(time, vout=vout, load_demand=np.where(time < step, 1e-6, 20e-6)))
+    assert figures["recovered"] == 0
+    assert figures["recovery_us"] == pytest.approx((time[-1] - step) * 1e6, rel=1e-3)
+
+
+def test_loadstep_late_events():
+    time = grid(60)
+    step = 10 * PERIOD
+    late = pulses(time, [step + 50e-6, step + 400e-6, step + 500e-6])
+    figures = measure.loadstep(waves(time, cmp_hi=late, load_demand=np.where(time < step, 1e-6, 20e-6)))
+    assert figures["late_deadzone_events"] == 2
+
+
+def test_quiescent_adds_logic_to_analog():
+    time = grid(10)
+    figures = measure.quiescent(waves(time, i_supply=np.full_like(time, 30e-9), i_logic=np.full_like(time, 10e-9)))
+    assert figures["iq_na"] == pytest.approx(40)
+    assert figures["logic_na"] == pytest.approx(10)
+
+
+def test_efficiency_ratio():
+    time = grid(12)
+    figures = measure.efficiency(waves(time, i_supply=np.full_like(time, 1.25e-6)))
+    assert figures["efficiency_pct"] == pytest.approx(80)
+
+
+def test_efficiency_discounts_the_capacitor():
+    time = grid(12)
+    # VOUT falls 10 mV over the run, so 1 nF gives back about 30 nA that the supply did not pay
+    vout = 1.0 - 0.010 * time / time[-1]
+    supply = np.full_like(time, 1.25e-6 - 0.010e-9 / time[-1])
+    figures = measure.efficiency(waves(time, vout=vout, i_supply=supply))
+    assert figures["efficiency_pct"] == pytest.approx(80, rel=1e-3)
+    assert figures["supply_na"] == pytest.approx(1250, rel=1e-3)
+
+
+def test_dropout_reads_load_where_vout_leaves_the_limit():
+    time = np.linspace(0, 1e-3, 10001)
+    demand = np.interp(time, [0, 1e-4, 1e-3], [20e-6, 20e-6, 140e-6])
+    vout = np.where(demand > 110e-6, 0.9, 1.0)
+    figures = measure.dropout(waves(time, vout=vout, load_demand=demand, i_load=demand))
+    assert figures["max_load_ua"] == pytest.approx(110, abs=0.1)
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_waves_round_trip(tmp_path):
+    rows = "\n".join(f"{t:e} {1 + t:e}" for t in np.linspace(0, 1, 20))
+    data = measure.read_waves(write(tmp_path / "w.txt", "time vout\n" + rows + "\n"))
+    assert data["vout"][-1] == pytest.approx(2.0)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(tmp_path / "none.txt"))
+
+
+def test_garbled_number_fails(tmp_path):
+    rows = "\n".join(f"{t:e} 1.0" for t in np.linspace(0, 1, 20)) + "\n0.5 abc\n"
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_waves(write(tmp_path / "w.txt", "time vout\n" + rows))
+
+
+def test_missing_header_fails(tmp_path):
+    rows = "\n".join(f"{t:e} 1.0" for t in np.linspace(0, 1, 20))
+    with pytest.raises(measure.MeasureError, match="header"):
+        measure.read_waves(write(tmp_path / "w.txt", rows))
+
+
+def test_missing_column_fails():
+    time = grid(20)
+    data = waves(time)
+    del data["cmp_hi"]
+    with pytest.raises(measure.MeasureError, match="cmp_hi"):
+        measure.steady(data)
+
+
+def test_command_line_fails_without_waves(tmp_path, capsys):
+    assert measure.main(["measure.py", "steady", str(tmp_path / "none.txt")]) == 1
+    assert measure.main(["measure.py", "nonsense"]) == 2

@@ -1,0 +1,101 @@
+# kohnanoregulator
+
+kohnanoregulator is a digital low-dropout regulator hard macro for SKY130. It turns a harvested
+1.4 to 1.8 V rail (VIN) into 1.0 V (VOUT) for the always-on logic of a self-powered sensor node,
+from 0 to 70 C, with a 1 nF capacitor outside the macro, and draws tens of nanoamperes.
+
+The control is hybrid. Two continuous-time deadzone comparators with built-in offsets watch VOUT
+against VREF. When either fires, a kick of 32 units is applied at once and an asynchronous binary
+search moves the base code, paced by the ready signal of a self-timed StrongARM latch. In steady
+state the same latch is clocked at 32.768 kHz and a linear search dithers the code by half a unit
+with a slow integrator behind it. Nothing is trimmed.
+
+```
+ VIN ──┬──────────┬──────────────┬─────────────────────────────┐
+       │          │              │                             │
+     iref ──bias──┼──► dzcomp lo ─┐                 parray (7 bit, 127 units)
+       │          │   dzcomp hi ─┤ below, above         limiter + switch per unit
+       │          └──► salatch ──┤ decision, ready            │
+       │               ▲ clk_sa  ▼                            ▼
+       │               └──── dldo_ctrl (sky130_fd_sc_hd) ─code[6:0]── VOUT ── 1 nF, load
+ VREF ─┴── dzcomp, salatch inputs             CLK32K, RESET_N, TEST_*
+```
+
+## Results
+
+Every figure below is from a schematic simulation (xschem netlists with junction areas and
+estimated wire loads) at the typical corner (tt, 1.5 V, 27 C), nominal devices, made with
+`signoff sim signoff/dldo.toml BENCH --corner tt --samples 0`. Corners and mismatch are judged by
+`signoff run` in CI. The binding rows and their limits are those of the specification.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.4 to 1.8 V, supplies every block and the logic |
+| VSS | supply | ground |
+| VOUT | output | 1.0 V, 0 to 100 uA, 1 nF outside |
+| VREF | input | 1.0 V reference |
+| CLK32K | input | 32.768 kHz clock at VIN levels |
+| RESET_N | input | active-low reset from the chip's power-on reset |
+| TEST_MODE, TEST_CLK, TEST_DATA | input | test mode, shift clock and data |
+| CMP_LO, CMP_HI | output | comparator outputs, driven only in test mode |
+
+## Blocks
+
+| Block | Source | Function |
+|---|---|---|
+| iref | `blocks/iref.sch` | resistor-less self-cascode reference with start-up, 1 nA outputs, holds the array bias line low until it runs |
+| dzcomp | `blocks/dzcomp.sch` | two-stage comparator, 3:13 NMOS input pair for a PTAT offset of about 50 mV, Schmitt output |
+| salatch | `blocks/salatch.sch` | StrongARM latch with ready output and a current-starved re-arm delay of about 20 us |
+| parray | `blocks/parray.sch` | 127 units of limiter and switch in binary groups, replica bias, gate drivers |
+| dldo_ctrl | `rtl/dldo_ctrl.sv` | kick, search, dither, integrator and test access in sky130_fd_sc_hd |
+| dldo | `sim/dldo.sp` | top netlist |
+
+The logic runs in two views. The closed-loop testbenches that judge regulation run it as Verilator
+code in `d_cosim` (`sim/dldo_ctrl_cosim.sp`), between kit cells that give the analog blocks their
+real loads and edges. The quiescent and efficiency testbenches run the synthesised netlist as kit
+transistors (`build/logic/dldo_ctrl.spice`), so the logic's own current is in every current figure.
+
+## Control
+
+The base code is held in half units (0 to 254) with three fraction bits. The array code is the base
+plus the dither bit, in half units, where the odd half unit is applied during the high phase of
+CLK32K only. The kick is added on top and the code saturates at 0 and 127.
+
+| Part | Rule |
+|---|---|
+| kick | +32 while the low comparator is high, -32 while the high comparator is high |
+| search | a comparator going high fires the latch, whose ready edge moves the base by the step toward that side; while the comparator stays high the latch fires again after each re-arm delay |
+| step | 16 units at the first event after 16 quiet clock periods, halved when the side reverses, down to half a unit; a re-entry on the same side within the re-arm delay waits for the delay |
+| dither | with neither comparator high, the latch decides at each rising CLK32K edge and the dither bit is its decision |
+| integrator | each clock decision moves the base by one eighth of a half unit |
+| reset | the array is off and the state is cleared while RESET_N is low; the latch fires once at reset release and at test-mode exit, so a comparator already high counts as an event |
+| test mode | TEST_MODE high stops the loop, TEST_CLK shifts TEST_DATA into the code register MSB first, the register drives the array and CMP_LO and CMP_HI are driven out |
+
+## Use
+
+`make typ` simulates the whole regulator at tt with d_cosim control and prints its figures. `LOAD`
+is the load before the step and `STEP` the load after it (`make typ LOAD=1u STEP=20u`); `STEP=0`
+holds the load and prints the steady-state figures.
+
+`make test` builds everything from source (xschem netlists, the Verilator library, the gate-level
+netlist), runs the unit tests of the measurement and netlist scripts, and runs `signoff run` on
+every configuration in `signoff/`. It is what CI runs, through `.ci/run`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff
+help`). It runs the testbenches at every corner, with mismatch where a row asks for it, and holds
+each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which
+holds every row not met yet with its best figure and reason, and every part not built yet. CI
+prints that list.
+
+## Tools
+
+ngspice 45 with d_cosim, xschem, Yosys with its built-in `read_slang`, Verilator, Python 3 with
+NumPy and pytest, and the sky130A PDK under `$PDK_ROOT`. `.ci/run` checks each and installs what is
+missing.
