@@ -22,6 +22,20 @@ def spice_number(text):
     return float(match.group(1)) * scale[unit]
 
 
+def kit_cells(names):
+    """The kit's .subckt blocks for the named standard cells, so the deck does not parse the whole library."""
+    path = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    with open(path) as handle:
+        text = handle.read()
+    blocks = []
+    for name in sorted(names):
+        match = re.search(r"(?ims)^\.subckt\s+" + re.escape(name) + r"\s.*?^\.ends\b[^\n]*", text)
+        if not match:
+            raise ValueError(f"cell {name} not found in {path}")
+        blocks.append(match.group(0))
+    return "\n".join(blocks)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--load", default="1u", help="load current before the step")
@@ -44,10 +58,18 @@ def main(argv=None):
         print("typ_deck: load parameters not found in the load-step testbench", file=sys.stderr)
         return 1
 
+    with open(os.path.join(ROOT, "sim", "dldo_ctrl_cosim.sp")) as handle:
+        cells = set(re.findall(r"sky130_fd_sc_hd__\w+", handle.read()))
+    try:
+        library = kit_cells(cells)
+    except (OSError, ValueError) as error:
+        print(f"typ_deck: {error}", file=sys.stderr)
+        return 1
+
     lines = [
         f"whole regulator at tt, {load * 1e6:g} uA to {step * 1e6:g} uA",
         f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        f".include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        library,
         ".temp 27",
         ".param vdd=1.5 vref=1.0",
     ]
