@@ -1,7 +1,7 @@
 power array current against code, all 128 codes from power-up
 
-* the limiter gate line settles within about 1.5 ms of power-up, so codes start at tstart
-.param tstart=2m
+* the limiter gate line slews at the replica current, so codes start at tstart
+.param tstart=12m
 .param edge=2n
 .param hold=10u
 
@@ -166,13 +166,13 @@ set num_threads=1
 * gear integration, because trapezoidal steps ring on the current of the held vout
 option method=gear
 save i(vout) i(vsense)
-tran 2u 6.28m 0 20u
+tran 2u 16.28m 0 20u
 
 * each code just before the next edge
 let current = vector(128)
 let n = 0
 while n < 128
-  let sample_time = 2m + (n + 1) * 10u - 1u
+  let sample_time = 12m + (n + 1) * 10u - 1u
   let sample = -1
   meas tran sample find i(vout) at=$&sample_time
   if sample = -1
@@ -189,8 +189,8 @@ let monotonic = 0
 if smallest_step_na > 0
   let monotonic = 1
 end
-meas tran full_scale find i(vout) at=6.279m
-meas tran bias find i(vsense) at=1.999m
+meas tran full_scale find i(vout) at=16.279m
+meas tran bias find i(vsense) at=11.999m
 let full_scale_ua = full_scale * 1e6
 let unit_current_na = full_scale / 127 * 1e9
 let leakage_na = current[0] * 1e9

@@ -1,7 +1,7 @@
 power array settling for a code step from 1 to 49
 
-* the limiter gate line settles within about 1.5 ms of power-up, so the step comes at tstart
-.param tstart=2m
+* the limiter gate line slews at the replica current, so the step comes at tstart
+.param tstart=12m
 .param edge=2n
 
 * supply and bias
@@ -39,14 +39,14 @@ set num_threads=1
 * gear integration, because trapezoidal steps ring on the current of the held vout
 option method=gear
 save i(vout) i(vsense)
-tran 1u 4m 0 10u
+tran 1u 14m 0 10u
 
-meas tran before find i(vout) at=1.999m
-meas tran after find i(vout) at=4m
+meas tran before find i(vout) at=11.999m
+meas tran after find i(vout) at=14m
 let error = abs(i(vout) / after - 1)
 let last = -1
 meas tran last when error=0.02 cross=last
-let settle_us = (last - 2m) * 1e6
+let settle_us = (last - 12m) * 1e6
 if settle_us < 0
   let settle_us = 0
 end
@@ -54,7 +54,7 @@ end
 if last < 0
   let settle_us = 8000
 end
-meas tran bias find i(vsense) at=4m
+meas tran bias find i(vsense) at=14m
 let before_ua = before * 1e6
 let after_ua = after * 1e6
 let iref_na = bias * 1e9

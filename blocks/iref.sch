@@ -346,8 +346,8 @@ C {devices/lab_pin.sym} 1600 -30 0 0 {name=l79 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {array line held low until the reference runs, because its replica alone takes milliseconds to pull it down from vin} 1800 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MHOLDP
-W=0.42
-L=20
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,8 +364,8 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=lhold2 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=lhold3 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=lhold4 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MHOLDN
-W=0.42
-L=20
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -100,5 +100,13 @@ simulation that shows them.
      - serious
      - Comparator firing and release delays kept short enough that kick current times delay over
        1 nF stays well inside the deadzone at every corner.
-     - steady runs at 40 and 70 uA that require no firing
-     - see below
+     - rows stable_40ua and stable_70ua (steady_40ua and steady_70ua testbenches)
+     - yes, unmet
+
+The case of finding 12 was run at tt (schematic, nominal devices). The comparators fire in 2.2 us
+and release in 2.0 us at tt (2.2 and 2.4 us at slow_cold, dzcomp_delay testbench), so a 30 uA kick
+moves VOUT about 70 mV before it ends. At tt no low-high-low cycle was seen at 40 or 70 uA, but both
+runs fired the low comparator every 30 to 60 us in their last eight clock periods (5 and 9
+firings), because the array's bias line was still settling 1 ms after power-up and the unit current
+kept falling. The load-step run showed one low firing followed at once by two high firings 950 us
+after the step, which is the mechanism of this case. Both rows stay on the pending list.

@@ -21,6 +21,30 @@ through its gate capacitance and was pulled down only by the replica's 3.7 nA, s
 at ground until its own start-up node shows that it runs, and the replica then pulls the line up
 with its large-signal current.
 
+**No convergence at slow_cold.** The first inverter that drives the line clamp used 0.42 by 20 um
+devices. At ss, 0 C and high resistors and capacitors every testbench with the reference stopped
+with a time step too small (trouble at the inverter's output), and the closed-loop runs failed at
+their first time point. The inverter is now 1 by 4 um, and every slow_cold testbench runs.
+
+**Boosted bias settling broke the reference start-up.** A settle window with a replica and a sink
+twenty times larger on the array line was tried, timed by a capacitor charged from the reference.
+The twenty-fold sink mirror put about 3 pF on the reference's sink gate, which slowed its start-up
+from 241 us to 1229 us on the 1 ms ramp, and the start-up kick charged the timer in microseconds.
+It was taken out again, and the line is held low until the reference runs.
+
+**Open: the array bias settles in milliseconds.** Released from ground, the line approaches its
+final voltage with a time constant of about C/gm, 50 pF over the replica's 25 nS in strong
+inversion, about 2 ms. The unit current is 2.5 uA at 0.2 ms, 1.2 uA at 1 ms and within 2 % at 2 ms
+(tt). While it falls the loop must keep raising the code, and the integrator's sixteenth of a unit
+per clock period cannot follow, so the low comparator fires every 30 to 60 us at 40 and 70 uA in
+the first millisecond. A fix needs more replica transconductance on the line during start-up
+without loading the reference, for example a buffered copy of a small replica node.
+
+**Open: firings after the load step.** With the step 2 ms after power-up, the search ends within
+100 us, but the low comparator fires again 400 us and 950 us after the step at tt, and the second
+firing is followed by two high firings as the 30 uA kick, held for the comparator's release delay,
+carries VOUT across the deadzone.
+
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
 single add of the dither and clock phase, which gives 243 cells. The count is still over budget.
@@ -75,3 +99,41 @@ Narrower or longer stacks went back to the fold.
 **Open: unit current spread.** The unit current follows the replica current to a power of about
 1.45, from 0.75 uA (fast_hot) to 1.26 uA (slow_cold), and up to 1.43 uA in tt mismatch samples.
 The replica stack runs at another inversion level than a unit.
+
+## StrongARM latch
+
+**Wrong decisions from time steps.** Decisions were wrong at 10 mV, and below about 3 mV at
+slow_cold they were noise, because ngspice's default tolerance (and even reltol of 1e-4) takes steps
+longer than the regeneration. The latch testbench runs with reltol of 1e-5. The closed-loop
+testbenches keep the default tolerance for run time, so their latch decisions are coarser than the
+latch itself.
+
+**Kickback turned differential.** With VREF fed through 1 kOhm against VOUT's 1 nF, the kickback
+of the large input pair gave about 39 mV of differential error and wrong decisions at 2 mV. Each
+input now has its own high-resistance poly and MIM filter, so the kickback arrives as common mode.
+
+**Grounded-source core.** A core with the pair's sources grounded and clocked switches above the
+drains cut the current to 3.6 nA, but its offset with mismatch was over 100 mV, because the
+switches set the current while the input devices sat in triode. The clocked-tail core was kept.
+
+**Leakage at fast_hot.** Standard PMOS leaked about 15 nA per 0.84 um at ff and 70 C, 46 nA in all.
+High-threshold PMOS and 0.18 um logic NMOS bring the static current to about 1.1 nA with the bias.
+
+**A leaky high-threshold size.** pfet_01v8_hvt at W 0.42 um and L 0.5 um draws 6 nA when off at ss in
+the kit's models (1.4 pA at L 0.35 or 0.6 um), which gave 9.4 nA at slow_cold. No device uses that
+size.
+
+**Short re-arm delay at fast_hot.** A PMOS-threshold detector gave 14 us at fast_hot, because its
+swing shrinks at ff and hot while the MIM capacitance is low. An NMOS detector gives 19.9, 21.9 and
+22.0 us at tt, slow_cold and fast_hot.
+
+**Crowbar charge in the delay.** One delay event took 3.45 pC at fast_hot from crowbar current in
+the restoring inverter. A 1 nA pull-up with snap feedback brought it to 306 fC, and a weak
+feedback pull-down brought the delay_out edge at slow_cold from 23 ns to 0.36 ns.
+
+**Open: offset.** The offset is about 2.9 mV (1 sigma, 8 samples at tt) against 2 mV, because the
+pair runs in strong inversion and barely shrinks the latch's own mismatch.
+
+**Open: supply current.** The latch draws 7.8 nA at 32 kHz against a budget of 3 nA, because the
+tail falls to ground at each evaluation and refills the pair's channels from VIN. A current-limited
+tail, switched off once a side resolves, should help both open entries.
