@@ -91,7 +91,7 @@ simulation that shows them.
      - The CI time budget rested on an untimed 1 ms gate-level transient.
      - minor
      - One gate-level efficiency run at fast_hot is timed first.
-     - timing of the efficiency run
+     - timing of the efficiency run (10.5 CPU minutes at fast_hot)
      - yes
    * - 12
      - At slow_cold with a 40 uA load, a 25 uA kick held for a 4 us comparator delay carries VOUT
@@ -108,5 +108,5 @@ and release in 2.0 us at tt (2.2 and 2.4 us at slow_cold, dzcomp_delay testbench
 moves VOUT about 70 mV before it ends. At tt no low-high-low cycle was seen at 40 or 70 uA, but both
 runs fired the low comparator every 30 to 60 us in their last eight clock periods (5 and 9
 firings), because the array's bias line was still settling 1 ms after power-up and the unit current
-kept falling. The load-step run showed one low firing followed at once by two high firings 950 us
-after the step, which is the mechanism of this case. Both rows stay on the pending list.
+kept falling. A tt load-step run with the first clamp inverter showed one low firing followed at once by
+two high firings 950 us after the step, which is the mechanism of this case. Both rows stay on the pending list.

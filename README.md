@@ -23,12 +23,18 @@ with a slow integrator behind it. Nothing is trimmed.
 
 ## Results
 
-Every figure below is from a schematic simulation (xschem netlists with junction areas and
-estimated wire loads) at the typical corner (tt, 1.5 V, 27 C), nominal devices, made with
-`signoff sim signoff/dldo.toml BENCH --corner tt --samples 0`. Corners and mismatch are judged by
-`signoff run` in CI. The binding rows and their limits are those of the specification.
+Every figure below is from one `signoff run signoff/dldo.toml` of commit RUN_COMMIT, made by
+`.ci/run` in a fresh clone. All blocks are schematics (xschem netlists with junction areas and
+estimated wire loads); nothing is drawn yet. The corners are tt (1.5 V, 27 C), slow_cold (ss,
+1.4 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.8 V, 70 C, low). Rows with samples
+give the worst sample. "not run" marks a corner at which the row is not stated. Rows that are not
+met stand in `signoff/pending` with their cause.
 
 RESULTS_TABLE
+
+The closed-loop testbenches power up from VIN at 0 V with RESET_N low, feed VREF, CLK32K and
+RESET_N through source resistances with real edges, load VOUT with 1 nF, and print the reference
+current. The load step comes 2 ms after power-up, when the array's bias line has settled.
 
 ## Ports
 
@@ -93,6 +99,13 @@ each figure to the specification. Only a run whose last line is `SIGNOFF PASS` i
 `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which
 holds every row not met yet with its best figure and reason, and every part not built yet. CI
 prints that list.
+
+## Known limits
+
+The array cannot sink current, so a fall in load recovers at the rate the load discharges the
+1 nF capacitor. After power-up the array's bias line settles with a time constant of about 2 ms,
+and heavy loads (40 and 70 uA) fire the low comparator until it has. The full list of open items,
+with figures, is `signoff/pending`, and the design failures met so far are in `doc/failures.md`.
 
 ## Tools
 

@@ -24,7 +24,9 @@ with its large-signal current.
 **No convergence at slow_cold.** The first inverter that drives the line clamp used 0.42 by 20 um
 devices. At ss, 0 C and high resistors and capacitors every testbench with the reference stopped
 with a time step too small (trouble at the inverter's output), and the closed-loop runs failed at
-their first time point. The inverter is now 1 by 4 um, and every slow_cold testbench runs.
+their first time point. The inverter is now 1 by 4 um, and every slow_cold testbench runs. With the first inverter the
+gate-level efficiency run at fast_hot also lost regulation after 700 us, VOUT climbing to VIN
+(33.8 %). That run was not analysed further. With the 1 by 4 um inverter it gives 95.7 %.
 
 **Boosted bias settling broke the reference start-up.** A settle window with a replica and a sink
 twenty times larger on the array line was tried, timed by a capacitor charged from the reference.
@@ -41,9 +43,12 @@ the first millisecond. A fix needs more replica transconductance on the line dur
 without loading the reference, for example a buffered copy of a small replica node.
 
 **Open: firings after the load step.** With the step 2 ms after power-up, the search ends within
-100 us, but the low comparator fires again 400 us and 950 us after the step at tt, and the second
-firing is followed by two high firings as the 30 uA kick, held for the comparator's release delay,
-carries VOUT across the deadzone.
+about 100 us, but a 16-unit step can leave the base several units off inside the deadzone, and the
+integrator corrects a sixteenth of a unit per clock period. In the CI run of the sign-off, recovery
+takes 777 us at tt and 960 us at fast_hot, and the low comparator fires 2 and 4 times from 300 us
+after the step (slow_cold recovers at once and stays quiet). In a tt run with the first clamp
+inverter, one low firing was followed at once by two high firings, as the 30 uA kick, held for the
+comparator's release delay, carried VOUT across the deadzone.
 
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
