@@ -23,14 +23,39 @@ with a slow integrator behind it. Nothing is trimmed.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/dldo.toml` of commit RUN_COMMIT, made by
+Every figure below is from one `signoff run signoff/dldo.toml` of commit 5b2cb7f, made by
 `.ci/run` in a fresh clone. All blocks are schematics (xschem netlists with junction areas and
 estimated wire loads); nothing is drawn yet. The corners are tt (1.5 V, 27 C), slow_cold (ss,
 1.4 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.8 V, 70 C, low). Rows with samples
 give the worst sample. "not run" marks a corner at which the row is not stated. Rows that are not
 met stand in `signoff/pending` with their cause.
 
-RESULTS_TABLE
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Quiescent current, no load | at most 80 nA (40 stretch) | 29.67 | not run | not run |
+| Logic share of quiescent current |  | 2.091 | not run | not run |
+| Current efficiency at 1 uA | at least 80 % | 96.92 | 96.53 | 95.7 |
+| Worst clock-period mean at 1 uA, 8 samples | within 40 mV | 20.56 | 20.2 | 26.37 |
+| Deadzone firings at 1 uA, 8 samples | 0 | 0 | 0 | 0 |
+| Undershoot, 1 to 20 uA step | at most 200 mV | 94.19 | 86.92 | 114.5 |
+| Recovery after the step | at most 500 us | 777.1 | 0 | 960.2 |
+| Firings from 300 us after the step | 0 | 2 | 0 | 4 |
+| Clock-period mean at 10 uA, 2 ms from power-up | within 40 mV | not run | not run | not run |
+| Array monotonic, 30 samples | 1 | 1 | 1 | 1 |
+| Smallest array step, 30 samples | above 0 | 683.8 | 902.7 | 557 |
+| Unit current, nominal and samples | 0.79 to 1.5 uA | 1433 | 1830 | 1117 |
+| Reference start-up, worst ramp | at most 500 us | not run | not run | not run |
+| Reference current |  | not run | not run | not run |
+| Full load at 0.95 V | at least 100 uA (stretch) | not run | not run | not run |
+| Firings at 40 uA | 0 | not run | not run | not run |
+| Firings at 70 uA | 0 | not run | not run | not run |
+| Comparator delay at 19 mV/us | at most 4 us | not run | not run | not run |
+| Comparator release |  | not run | not run | not run |
+| Comparator threshold | about 50 mV | not run | not run | not run |
+| Comparator edge | under 10 ns | not run | not run | not run |
+| Latch re-arm delay | 15 to 30 us | not run | not run | not run |
+| Latch supply current at 32 kHz |  | not run | not run | not run |
+| Array settling, code 1 to 49 | at most 1 us | not run | not run | not run |
 
 The closed-loop testbenches power up from VIN at 0 V with RESET_N low, feed VREF, CLK32K and
 RESET_N through source resistances with real edges, load VOUT with 1 nF, and print the reference
