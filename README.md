@@ -40,19 +40,19 @@ met stand in `signoff/pending` with their cause.
 | Undershoot, 1 to 20 uA step | at most 200 mV | 94.19 | 86.92 | 114.5 |
 | Recovery after the step | at most 500 us | 777.1 | 0 | 960.2 |
 | Firings from 300 us after the step | 0 | 2 | 0 | 4 |
-| Clock-period mean at 10 uA, 2 ms from power-up | within 40 mV | not run | not run | not run |
+| Clock-period mean at 10 uA, 2 ms from power-up | within 40 mV | 1.982 | 5.084 | 8.25 |
 | Array monotonic, 30 samples | 1 | 1 | 1 | 1 |
 | Smallest array step, 30 samples | above 0 | 683.8 | 902.7 | 557 |
 | Unit current, nominal and samples | 0.79 to 1.5 uA | 1433 | 1830 | 1117 |
-| Reference start-up, worst ramp | at most 500 us | not run | not run | not run |
-| Reference current |  | not run | not run | not run |
+| Reference start-up, worst ramp | at most 500 us | 241.7 | 143 | 302.6 |
+| Reference current |  | 0.9846 | 1.172 | 0.8874 |
 | Full load at 0.95 V | at least 100 uA (stretch) | not run | not run | not run |
-| Firings at 40 uA | 0 | not run | not run | not run |
+| Firings at 40 uA | 0 | 3 | not run | not run |
 | Firings at 70 uA | 0 | not run | not run | not run |
-| Comparator delay at 19 mV/us | at most 4 us | not run | not run | not run |
-| Comparator release |  | not run | not run | not run |
-| Comparator threshold | about 50 mV | not run | not run | not run |
-| Comparator edge | under 10 ns | not run | not run | not run |
+| Comparator delay at 19 mV/us | at most 4 us | 2.216 | 2.193 | not run |
+| Comparator release |  | 1.958 | 2.417 | not run |
+| Comparator threshold | about 50 mV | 52.13 | 47.6 | not run |
+| Comparator edge | under 10 ns | 1.506 | 3.327 | not run |
 | Latch re-arm delay | 15 to 30 us | not run | not run | not run |
 | Latch supply current at 32 kHz |  | not run | not run | not run |
 | Array settling, code 1 to 49 | at most 1 us | not run | not run | not run |
