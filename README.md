@@ -27,7 +27,7 @@ Every figure below is from one `signoff run signoff/dldo.toml` of commit 5b2cb7f
 `.ci/run` in a fresh clone. All blocks are schematics (xschem netlists with junction areas and
 estimated wire loads); nothing is drawn yet. The corners are tt (1.5 V, 27 C), slow_cold (ss,
 1.4 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.8 V, 70 C, low). Rows with samples
-give the worst sample. "not run" marks a corner at which the row is not stated. Rows that are not
+give the worst sample. "not run" marks a corner at which the row is not stated, or a run that had not finished when the table was taken (the heavy-load and full-load runs at slow_cold and fast_hot). Rows that are not
 met stand in `signoff/pending` with their cause.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
@@ -47,15 +47,15 @@ met stand in `signoff/pending` with their cause.
 | Reference start-up, worst ramp | at most 500 us | 241.7 | 143 | 302.6 |
 | Reference current |  | 0.9846 | 1.172 | 0.8874 |
 | Full load at 0.95 V | at least 100 uA (stretch) | not run | not run | not run |
-| Firings at 40 uA | 0 | 3 | not run | not run |
-| Firings at 70 uA | 0 | not run | not run | not run |
-| Comparator delay at 19 mV/us | at most 4 us | 2.216 | 2.193 | not run |
-| Comparator release |  | 1.958 | 2.417 | not run |
-| Comparator threshold | about 50 mV | 52.13 | 47.6 | not run |
-| Comparator edge | under 10 ns | 1.506 | 3.327 | not run |
+| Firings at 40 uA | 0 | 3 | 3 | 3 |
+| Firings at 70 uA | 0 | 4 | not run | not run |
+| Comparator delay at 19 mV/us | at most 4 us | 2.216 | 2.193 | 2.529 |
+| Comparator release |  | 1.958 | 2.417 | 2.137 |
+| Comparator threshold | about 50 mV | 52.13 | 47.6 | 61.49 |
+| Comparator edge | under 10 ns | 1.506 | 3.327 | 1.029 |
 | Latch re-arm delay | 15 to 30 us | not run | not run | not run |
 | Latch supply current at 32 kHz |  | not run | not run | not run |
-| Array settling, code 1 to 49 | at most 1 us | not run | not run | not run |
+| Array settling, code 1 to 49 | at most 1 us | 0.04 | 0.02 | 0.03 |
 
 The closed-loop testbenches power up from VIN at 0 V with RESET_N low, feed VREF, CLK32K and
 RESET_N through source resistances with real edges, load VOUT with 1 nF, and print the reference
