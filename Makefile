@@ -58,7 +58,6 @@ test: all unit signoff
 typ: all
 	@mkdir -p build/typ
 	$(PYTHON) tools/typ_deck.py --load $(LOAD) --step $(STEP) --out build/typ/typ.sp
-	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/typ/.spiceinit
 	cd build/typ && ngspice -b typ.sp > typ.log 2>&1 || { tail -20 typ.log; exit 1; }
 	$(PYTHON) tools/measure.py $(if $(filter 0,$(STEP)),steady,loadstep) build/typ/waves.txt
 

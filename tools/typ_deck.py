@@ -76,6 +76,10 @@ def main(argv=None):
     lines += [f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS]
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines) + "\n" + body)
+
+    # the kit's models need ngspice's compatibility mode, which only .spiceinit sets
+    with open(os.path.join(os.path.dirname(os.path.abspath(args.out)), ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     return 0
 
 
