@@ -1,5 +1,6 @@
-steady state at 1 uA
-.param load_before=1u load_after=1u step_at=1 load_edge=100n reset_at=40u
+steady state at a constant load
+.param load=1u
+.param load_before={load} load_after={load} step_at=1 load_edge=100n reset_at=40u
 .include $ROOT/sim/dldo.sp
 .include $ROOT/sim/dldo_ctrl_cosim.sp
 .model dldo_logic d_cosim simulation="$ROOT/build/cosim/dldo_ctrl_cosim.so"

@@ -50,6 +50,15 @@ after the step (slow_cold recovers at once and stays quiet). In a tt run with th
 inverter, one low firing was followed at once by two high firings, as the 30 uA kick, held for the
 comparator's release delay, carried VOUT across the deadzone.
 
+**Gate-level state lost to long time steps.** The gate-level efficiency run at fast_hot took 30
+minutes with ngspice's default solver and 3 minutes with KLU, but under KLU it gave 1.9 %: the base
+jumped to 65 units while the high comparator was high and VOUT went to VIN. A 200 us trace showed
+the comparator edge, the latch clock, ready and the base registers resolved inside one time step of
+several hundred nanoseconds, so their order was lost. The same run with reltol of 1e-4 also failed.
+With KLU and a 200 ns step limit the run gives 95.6 % (95.7 % with the old solver and default
+steps), so the two gate-level testbenches now limit the step to 200 ns and every configuration
+uses KLU.
+
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
 single add of the dither and clock phase, which gives 243 cells. The count is still over budget.
