@@ -14,8 +14,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LOAD ?= 1u
 STEP ?= 20u
+SAMPLES ?= 4
+CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
+BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates unit signoff test typ clean
+.PHONY: all netlists cosim gates unit signoff test typ corners crossed clean
 
 all: netlists cosim gates
 
@@ -60,6 +63,22 @@ typ: all
 	$(PYTHON) tools/typ_deck.py --load $(LOAD) --step $(STEP) --out build/typ/typ.sp
 	cd build/typ && ngspice -b typ.sp > typ.log 2>&1 || { tail -20 typ.log; exit 1; }
 	$(PYTHON) tools/measure.py $(if $(filter 0,$(STEP)),steady,loadstep) build/typ/waves.txt
+
+corners: all
+	@mkdir -p results
+	$(PYTHON) tools/corners.py --samples $(SAMPLES) --out results/corners.md
+
+# block testbenches at crossings of the supply, temperature and process ranges, outside sign-off
+crossed: all
+	@mkdir -p build/crossed results
+	@for bench in $(BLOCK_BENCHES); do \
+	  ( for corner in $(CROSSED_CORNERS); do \
+	      echo "== $$bench $$corner"; \
+	      signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 || echo "exit status $$?"; \
+	    done > build/crossed/$$bench.txt 2>&1 ) & \
+	done; wait
+	cat build/crossed/*.txt > results/crossed.txt
+	@! grep -q "^exit status" results/crossed.txt
 
 clean:
 	rm -rf build
