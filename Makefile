@@ -11,11 +11,14 @@ GATES := build/logic/dldo_ctrl.spice
 CONTROL_PORTS := clk32k reset_n test_mode test_clk test_data cmp_lo cmp_hi decision ready delay_out \
   code6 code5 code4 code3 code2 code1 code0 clk_sa delay_in cmp_lo_pin cmp_hi_pin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := dzcomp iref
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 LOAD ?= 1u
 STEP ?= 20u
 
-.PHONY: all netlists cosim gates unit signoff test typ clean
+.PHONY: all netlists cosim gates unit signoff test typ layout clean
 
 all: netlists cosim gates
 
@@ -60,6 +63,23 @@ typ: all
 	$(PYTHON) tools/typ_deck.py --load $(LOAD) --step $(STEP) --out build/typ/typ.sp
 	cd build/typ && ngspice -b typ.sp > typ.log 2>&1 || { tail -20 typ.log; exit 1; }
 	$(PYTHON) tools/measure.py $(if $(filter 0,$(STEP)),steady,loadstep) build/typ/waves.txt
+
+# Magic can end a script that failed with status 0, so the cell is checked
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no layout written for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+doc/%.png: build/layout/%.mag tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py build/layout/$*.gds $@
+
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/xschem/%.spice) $(DRAWN:%=doc/%.png)
+	@status=0; for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || status=1; \
+	done; \
+	for cell in $(DRAWN); do \
+	  echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -20,7 +20,6 @@ T {schmitt trigger} 1580 -120 0 0 0.4 0.4 {}
 T {Mphigh and Mpout are 0.25 um long to cut leakage at ff and 70 C,
 where a minimum-length Mpout drew 15 nA} 1580 720 0 0 0.4 0.4 {}
 T {output inverter} 2280 80 0 0 0.4 0.4 {}
-T {wire estimates} 2680 -120 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=inp}
@@ -333,23 +332,3 @@ C {devices/lab_pin.sym} 2320 370 0 1 {name=l65 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2320 430 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 400 0 0 {name=l67 sig_type=std_logic lab=trigger}
 C {devices/lab_pin.sym} 2320 400 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2700 0 0 0 {name=Cfirst
-m=1
-value=1.5f}
-C {devices/lab_pin.sym} 2700 -30 0 1 {name=l69 sig_type=std_logic lab=first}
-C {devices/lab_pin.sym} 2700 30 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 0 0 0 {name=Cmirror
-m=1
-value=1.5f}
-C {devices/lab_pin.sym} 2800 -30 0 1 {name=l71 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2800 30 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2900 0 0 0 {name=Csecond
-m=1
-value=0.5f}
-C {devices/lab_pin.sym} 2900 -30 0 1 {name=l73 sig_type=std_logic lab=second}
-C {devices/lab_pin.sym} 2900 30 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 3000 0 0 0 {name=Cfoot
-m=1
-value=0.5f}
-C {devices/lab_pin.sym} 3000 -30 0 1 {name=l75 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 3000 30 0 1 {name=l76 sig_type=std_logic lab=vss}

@@ -1,0 +1,496 @@
+# input pair fingers of 1 um; their ratio sets the deadzone threshold
+set plus_fingers 3
+set minus_fingers 13
+
+set out_dir build/layout
+file mkdir $out_dir
+file delete -force $out_dir/dzcomp.mag
+load dzcomp -silent
+
+# drawing frame
+set origin_x 0
+set origin_y 0
+set flip 1
+
+proc frame {x y {sign 1}} {
+    set ::origin_x $x
+    set ::origin_y $y
+    set ::flip $sign
+}
+
+proc local {y} {
+    expr {($y - $::origin_y) / $::flip}
+}
+
+proc um {value} {
+    format %.3fum $value
+}
+
+proc area {x1 y1 x2 y2} {
+    set ya [expr {$::origin_y + $::flip * $y1}]
+    set yb [expr {$::origin_y + $::flip * $y2}]
+    box values [um [expr {$::origin_x + min($x1, $x2)}]] [um [expr {min($ya, $yb)}]] \
+        [um [expr {$::origin_x + max($x1, $x2)}]] [um [expr {max($ya, $yb)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc cut {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $kind]
+    area [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
+}
+
+proc column {x y1 y2} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc track {x1 x2 y} {
+    rect m2 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# diffusion strip
+# a gate is {net side}: side t or b places its poly contact above or below the
+# strip, j joins it by poly to the contact of the finger before it
+set devices {
+    n    {ndiff ndc nfet 0.275}
+    nlvt {ndiff ndc nfetlvt 0.275}
+    p    {pdiff pdc pfet 0.32}
+}
+
+proc fingers {device x0 w lengths gates nets} {
+    lassign [dict get $::devices $device] diffusion contact channel offset
+    if {[llength $lengths] == 1} {
+        set lengths [lrepeat [llength $gates] $lengths]
+    }
+    set ::region {}
+    set ::gate {}
+    set ::gates $gates
+    set ::strip_w $w
+    set ::pad_y [list [expr {-$offset}] [expr {$w + $offset}]]
+    set x $x0
+    foreach net $nets length [concat $lengths 0] spec [concat $gates {{}}] {
+        lappend ::region [expr {$x + 0.145}]
+        if {$net ne "-"} {
+            rect $contact [expr {$x + 0.06}] 0.06 [expr {$x + 0.23}] [expr {$w - 0.06}]
+            rect li [expr {$x + 0.06}] -0.02 [expr {$x + 0.23}] [expr {$w + 0.02}]
+            rect mcon [expr {$x + 0.06}] 0.06 [expr {$x + 0.23}] [expr {$w - 0.06}]
+            rect m1 [expr {$x + 0.03}] 0 [expr {$x + 0.26}] $w
+        }
+        if {$spec eq ""} {
+            set x [expr {$x + 0.29}]
+            break
+        }
+        set left [expr {$x + 0.29}]
+        set right [expr {$left + $length}]
+        set center [expr {($left + $right) / 2}]
+        lappend ::gate $center
+        lassign $spec net side
+        set low -0.13
+        set high [expr {$w + 0.13}]
+        set pad [expr {max($length, 0.33) / 2}]
+        switch $side {
+            t {
+                set high [expr {$w + $offset + 0.165}]
+                rect poly [expr {$center - $pad}] [expr {$high - 0.33}] [expr {$center + $pad}] $high
+                rect pc [expr {$center - 0.085}] [expr {$high - 0.25}] [expr {$center + 0.085}] [expr {$high - 0.08}]
+                rect li [expr {$center - 0.165}] [expr {$high - 0.25}] [expr {$center + 0.165}] [expr {$high - 0.08}]
+            }
+            b {
+                set low [expr {-$offset - 0.165}]
+                rect poly [expr {$center - $pad}] $low [expr {$center + $pad}] [expr {$low + 0.33}]
+                rect pc [expr {$center - 0.085}] [expr {$low + 0.08}] [expr {$center + 0.085}] [expr {$low + 0.25}]
+                rect li [expr {$center - 0.165}] [expr {$low + 0.08}] [expr {$center + 0.165}] [expr {$low + 0.25}]
+            }
+            j {
+                set high [expr {$w + $offset + 0.165}]
+                set previous [lindex $::gate end-1]
+                rect poly [expr {$previous - $pad}] [expr {$high - 0.33}] [expr {$center + $pad}] $high
+            }
+        }
+        rect poly $left $low $right $high
+        rect $channel $left 0 $right $w
+        set x $right
+    }
+    rect $diffusion $x0 0 $x $w
+    set ::strip_right $x
+}
+
+# li from the poly contact of a logic gate to a column at x
+proc gate_out {gate x} {
+    set y [lindex $::pad_y 1]
+    set center [lindex $::gate $gate]
+    rect li [expr {min($center, $x) - 0.165}] [expr {$y - 0.085}] [expr {max($center, $x) + 0.165}] [expr {$y + 0.085}]
+    cut mcon $x $y
+    return $y
+}
+
+# the first gate of net in a pair row, up to first metal; a short gate has no
+# room beside its drains, so its upper strap is led out past the left end
+proc gate_contact {net} {
+    set names [lmap spec $::row_spec {lindex $spec 0}]
+    set index [expr {[lsearch -exact [lrange $names 1 end] $net] + 1}]
+    set x [lindex $::row_gate $index]
+    set y [lindex $::pad_y [expr {[lindex $::row_spec $index 1] eq "t"}]]
+    if {$::length < 1} {
+        set x [expr {$::row_left - 0.6}]
+        rect li $x [expr {$y - 0.085}] [lindex $::row_gate $index] [expr {$y + 0.085}]
+    }
+    cut mcon $x $y
+    return [list $x $y]
+}
+
+# li from a poly contact of gate to the contact of region
+proc gate_to_region {gate region {side b}} {
+    set y [lindex $::pad_y [expr {$side eq "t"}]]
+    set edge [expr {$side eq "t" ? $::strip_w : 0}]
+    set center [lindex $::gate $gate]
+    set x [lindex $::region $region]
+    rect li [expr {min($center, $x) - 0.085}] [expr {$y - 0.085}] [expr {max($center, $x) + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] $y [expr {$x + 0.085}] $edge
+}
+
+# drains are shared by two fingers of one device; an odd device keeps its
+# single finger beside a break in the middle, so each row ends on its source
+# and no dummy loads a drain; the first device sits compact about the centre
+proc finger_order {count_a count_b} {
+    set singles {}
+    if {$count_a % 2} {lappend singles a}
+    if {$count_b % 2} {lappend singles b}
+    switch [llength $singles] {
+        0 {set sides {{{} {}}}}
+        1 {set sides [list [list $singles {}] [list {} $singles]]}
+        2 {set sides {{a b} {b a}}}
+    }
+    set pairs_a [expr {$count_a / 2}]
+    set slots [expr {$pairs_a + $count_b / 2}]
+    set cuts [expr {[llength $singles] ? $slots : 0}]
+    set best {}
+    set best_cost 1e9
+    for {set mask 0} {$mask < (1 << $slots)} {incr mask} {
+        set pairs {}
+        for {set slot 0} {$slot < $slots} {incr slot} {
+            lappend pairs [expr {($mask >> $slot) & 1 ? "a" : "b"}]
+        }
+        if {[llength [lsearch -all $pairs a]] != $pairs_a} continue
+        for {set cut 0} {$cut <= $cuts} {incr cut} {
+            foreach side $sides {
+                lassign $side left right
+                set islands {}
+                set owners {}
+                set regions s
+                foreach owner [lrange $pairs 0 [expr {$cut - 1}]] {
+                    lappend regions $owner s
+                    lappend owners $owner $owner
+                }
+                if {[llength $singles]} {
+                    lappend regions {*}$left
+                    lappend owners {*}$left
+                    lappend islands $regions
+                    set regions [concat $right s]
+                    lappend owners {*}$right
+                }
+                foreach owner [lrange $pairs $cut end] {
+                    lappend regions $owner s
+                    lappend owners $owner $owner
+                }
+                lappend islands $regions
+                foreach device {a b} {
+                    set places [lsearch -all $owners $device]
+                    set mean [expr {[tcl::mathop::+ {*}$places] / double([llength $places])}]
+                    set spread 0.0
+                    foreach place $places {
+                        set spread [expr {$spread + ($place - $mean) ** 2}]
+                    }
+                    set centroid($device) $mean
+                    set variance($device) [expr {$spread / [llength $places]}]
+                }
+                set cost [expr {100 * abs($centroid(a) - $centroid(b)) + $variance(a)}]
+                if {$cost < $best_cost} {
+                    set best_cost $cost
+                    set best $islands
+                }
+            }
+        }
+    }
+    return $best
+}
+
+# fingers of two devices on one source, islands of s, a and b regions, with
+# a dummy at each end whose gate, source and drain share the net of the end
+# region; drains rise to the strap at their level above the upper contacts
+# and sources fall to source_y
+proc pair_row {device x0 w l islands nets levels source_y source_via} {
+    lassign $nets source drain(a) drain(b) gate(a) gate(b)
+    lassign $levels level(a) level(b)
+    set net(s) $source
+    set net(a) $drain(a)
+    set net(b) $drain(b)
+    set side(a) t
+    set side(b) [expr {$gate(a) eq $gate(b) ? "t" : "b"}]
+    lset islands 0 [linsert [lindex $islands 0] 0 [lindex $islands 0 0]]
+    lset islands end [concat [lindex $islands end] [lindex $islands end end]]
+    set ::row_region {}
+    set ::row_gate {}
+    set ::row_spec {}
+    set ::row_net {}
+    set x $x0
+    set final [expr {[llength $islands] - 1}]
+    foreach regions $islands island [lsearch -all $islands *] {
+        set nets {}
+        foreach region $regions {
+            lappend nets $net($region)
+        }
+        set gates {}
+        set last [expr {[llength $regions] - 2}]
+        for {set index 0} {$index <= $last} {incr index} {
+            set left [lindex $regions $index]
+            set right [lindex $regions [expr {$index + 1}]]
+            set dummy [expr {($index == 0 && $island == 0) || ($index == $last && $island == $final)}]
+            if {$dummy} {
+                lappend gates [list $net($left) b]
+            } else {
+                set owner [expr {$left eq "s" ? $right : $left}]
+                lappend gates [list $gate($owner) $side($owner)]
+            }
+        }
+        fingers $device $x $w $l $gates $nets
+        if {$island == 0} {gate_to_region 0 0}
+        if {$island == $final} {gate_to_region end end}
+        lappend ::row_region {*}$::region
+        lappend ::row_gate {*}$::gate
+        lappend ::row_spec {*}$gates
+        lappend ::row_net {*}$regions
+        set x [expr {$::strip_right + 0.27}]
+    }
+
+    # gate straps
+    foreach device {a b} {
+        set y [lindex $::pad_y [expr {$side($device) eq "t"}]]
+        set centers {}
+        foreach spec [lrange $::row_spec 1 end-1] center [lrange $::row_gate 1 end-1] {
+            if {[lindex $spec 0] eq $gate($device)} {lappend centers $center}
+        }
+        set low [tcl::mathfunc::min {*}$centers]
+        set high [tcl::mathfunc::max {*}$centers]
+        rect li [expr {$low - 0.165}] [expr {$y - 0.085}] [expr {$high + 0.165}] [expr {$y + 0.085}]
+    }
+
+    # drains and sources
+    set top [lindex $::pad_y 1]
+    foreach region $::row_net x $::row_region {
+        if {$region eq "s"} {
+            column $x 0 $source_y
+            if {$source_via} {
+                cut via1 $x $source_y
+                lappend ::vias($net(s)) [expr {$::origin_x + $x}]
+            }
+        } else {
+            set y [expr {$top + 0.6 * $level($region)}]
+            column $x $w $y
+            cut via1 $x $y
+            lappend ::vias($net($region)) [expr {$::origin_x + $x}]
+        }
+    }
+    set ::row_left $x0
+    set ::row_right $::strip_right
+    set ::length $l
+}
+
+# second metal over the span of the vias of net at y
+proc strap {net y {extend {}}} {
+    set xs [concat $::vias($net) $extend]
+    track [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y
+}
+
+# vias of one net on one strap that come too close for first metal are joined
+proc join_vias {net y} {
+    set xs [lsort -real $::vias($net)]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.5} {
+            rect m1 [expr {$a - 0.18}] [expr {$y - 0.13}] [expr {$b + 0.18}] [expr {$y + 0.13}]
+        }
+    }
+}
+
+proc tap {kind x1 x2 y} {
+    lassign [dict get {p {psd psc} n {nsd nsc}} $kind] diffusion contact
+    rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# floorplan
+set vss_y 0.3
+set bias_base 1.3
+set bias_strap [expr {$bias_base + 0.5 + 0.275 + 0.6}]
+set tail_strap [expr {$bias_strap + 0.6}]
+set pair_base [expr {$tail_strap + 0.875}]
+set first_strap [expr {$pair_base + 1.0 + 0.275 + 0.6}]
+set mirror_strap [expr {$first_strap + 1.2}]
+set stage_base [expr {$mirror_strap + 1.3}]
+set stage_vss_y [expr {$mirror_strap + 3.9}]
+set load_base [expr {$mirror_strap + 3.52}]
+set vin_y [expr {$load_base + 1.28}]
+
+# bias mirror, Mbias and Mtail in 0.5 um fingers of one width
+frame 0 $bias_base
+pair_row n 1.0 0.5 4 [finger_order 2 9] {vss bias tail bias bias} {1 2} [expr {$vss_y - $bias_base}] 0
+set bias_right $row_right
+lassign [gate_contact bias] x y
+column $x $y [expr {$y + 0.6}]
+cut via1 $x [expr {$y + 0.6}]
+lappend vias(bias) $x
+
+# input pair
+set pair_order [finger_order $plus_fingers $minus_fingers]
+set pair_width [expr {($plus_fingers + $minus_fingers + 2) * 2.29 + 0.29 + ([llength $pair_order] - 1) * 0.27}]
+set pair_left [expr {round((1.0 + $bias_right - $pair_width) / 2 / 0.005) * 0.005}]
+frame 0 $pair_base
+pair_row n $pair_left 1.0 2 $pair_order {tail first mirror inp inn} {1 3} -0.875 1
+foreach net {inp inn} {
+    lassign [gate_contact $net] x y
+    cut via1 $x $y
+    track 0 $x $y
+    pin $net m2 0 [expr {$y - 0.18}] 0.3 [expr {$y + 0.18}]
+}
+set plus_drains $vias(first)
+set stage_x [lindex $plus_drains 0]
+
+# mirror load, Mdiode at the ends and Mload in the middle over a plus drain,
+# so that the drain of Mload falls straight to the first strap
+set load_left [expr {[lindex $plus_drains end] - 3 * 0.79 - 0.145}]
+frame 0 $load_base -1
+pair_row p $load_left 2.0 0.5 {{a s b s a}} {vin mirror first mirror mirror} {2 4} [expr {$load_base - $vin_y}] 0
+set load_right $row_right
+lassign [gate_contact mirror] x y
+set level [expr {[lindex $pad_y 1] + 1.2}]
+column $x $y $level
+cut via1 $x $level
+lappend vias(mirror) $x
+
+frame 0 0
+strap bias $bias_strap 0.2
+strap tail $tail_strap
+strap first $first_strap
+strap mirror $mirror_strap
+join_vias tail $tail_strap
+join_vias first $first_strap
+join_vias mirror $mirror_strap
+pin bias m2 0 [expr {$bias_strap - 0.18}] 0.3 [expr {$bias_strap + 0.18}]
+
+# second stage over the first plus drain: Mup and Mdown share one poly gate,
+# whose contact falls straight to the first strap
+frame 0 $stage_base
+fingers nlvt [expr {$stage_x - 0.365}] 0.42 0.15 {{first b}} {second foot}
+lassign $region down_second down_foot
+cut mcon $stage_x [lindex $pad_y 0]
+column $stage_x [lindex $pad_y 0] [local $first_strap]
+fingers n [expr {$stage_x + 0.635}] 2.0 0.15 {{foot b}} {foot vss}
+gate_to_region 0 0
+rect m1 [expr {$down_foot - 0.115}] 0.05 [expr {[lindex $region 0] + 0.115}] 0.37
+column [lindex $region 1] 2.0 [local $stage_vss_y]
+set up_left [expr {$stage_x - 1.795}]
+fingers p $up_left 0.42 0.25 {{first -}} {vin second}
+lassign $region up_vin up_second
+rect poly [expr {[lindex $gate 0] - 0.125}] -0.44 $stage_x -0.11
+rect poly [expr {[lindex $gate 0] - 0.125}] -0.11 [expr {[lindex $gate 0] + 0.125}] 0
+column $up_vin 0 [local $vin_y]
+rect m1 [expr {$up_second - 0.115}] 0.05 [expr {$down_second + 0.115}] 0.37
+set second_x [expr {($up_second + $down_second) / 2}]
+cut via1 $second_x 0.21
+cut via2 $second_x 0.21
+set second_y [expr {$stage_base + 0.21}]
+
+# its ground, led round the left edge to the lower rail
+frame 0 0
+tap p [expr {$stage_x + 0.4}] [expr {$stage_x + 1.6}] $stage_vss_y
+cut via1 [expr {$stage_x + 0.7}] $stage_vss_y
+track 0.2 [expr {$stage_x + 0.9}] $stage_vss_y
+cut via1 0.4 $stage_vss_y
+column 0.4 $vss_y $stage_vss_y
+
+# trigger and output: pmos on the supply rail, nmos under the upper ground
+# rail, and tracks between them
+set logic_base [expr {$vin_y + 0.75}]
+set track_y {}
+foreach {net level} {pmid 0 nmid 0 second 1 trigger 2 out 3} {
+    dict set track_y $net [expr {$logic_base + 1.75 + 0.6 * $level}]
+}
+set top_vss_y [expr {[dict get $track_y out] + 3.4}]
+set logic_top [expr {$top_vss_y - 0.85}]
+
+proc reach {x y net} {
+    if {$net in {vin vss}} {
+        column $x $y [local [expr {$net eq "vin" ? $::vin_y : $::top_vss_y}]]
+        return
+    }
+    set target [local [dict get $::track_y $net]]
+    column $x $y $target
+    cut via1 $x $target
+    lappend ::logic_vias($net) [expr {$::origin_x + $x}]
+}
+
+proc logic {device x w l gates nets} {
+    set rail [expr {$device eq "p" ? "vin" : "vss"}]
+    fingers $device $x $w $l $gates $nets
+    foreach net $nets region $::region {
+        reach $region [expr {$net eq $rail ? 0 : $w}] $net
+    }
+    set column [expr {$::strip_right + 0.4}]
+    reach $column [gate_out 0 $column] [lindex $gates 0 0]
+    return [expr {$column + 0.5}]
+}
+
+frame 0 $logic_base
+set x [expr {$second_x - 5.0}]
+set x [logic p $x 0.84 0.25 {{trigger t}} {vin out}]
+set x [logic p $x 0.42 0.15 {{trigger t}} {pmid vss}]
+set x [logic p $x 0.84 {0.25 0.15} {{second t} {second j}} {vin pmid trigger}]
+frame 0 $logic_top -1
+set x [logic n [expr {$x + 0.3}] 0.42 0.15 {{second t} {second j}} {vss nmid trigger}]
+set x [logic n $x 0.42 0.15 {{trigger t}} {nmid vin}]
+set x [logic n $x 0.42 0.15 {{trigger t}} {vss out}]
+
+frame 0 0
+set block_right [expr {max($bias_right + 0.5, $x)}]
+lappend logic_vias(second) $second_x
+lappend logic_vias(out) [expr {$block_right - 0.2}]
+foreach {net y} $track_y {
+    set xs [lsort -real $logic_vias($net)]
+    track [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y
+}
+cut via2 $second_x [dict get $track_y second]
+rect m3 [expr {$second_x - 0.15}] $second_y [expr {$second_x + 0.15}] [dict get $track_y second]
+set y [dict get $track_y out]
+pin out m2 [expr {$block_right - 0.3}] [expr {$y - 0.18}] $block_right [expr {$y + 0.18}]
+
+# rails, wells and the tie between the two ground rails
+tap p 0 $block_right $vss_y
+tap n 0 $block_right $vin_y
+tap p 0 $block_right $top_vss_y
+rect nwell -0.2 [expr {$vin_y - 0.385}] [expr {$block_right + 0.2}] [expr {$logic_base + 0.84 + 0.18}]
+rect nwell [expr {$load_left - 0.2}] [expr {$load_base - 2.18}] [expr {$load_right + 0.2}] $vin_y
+rect nwell [expr {$up_left - 0.18}] [expr {$stage_base - 0.18}] [expr {$up_left + 1.01}] $vin_y
+set tie [expr {$block_right - 0.3}]
+foreach y [list $vss_y $top_vss_y] {
+    cut via1 $tie $y
+    cut via2 $tie $y
+}
+rect m3 [expr {$tie - 0.15}] $vss_y [expr {$tie + 0.15}] $top_vss_y
+pin vss m1 0 [expr {$vss_y - 0.25}] 0.5 [expr {$vss_y + 0.25}]
+pin vin m1 0 [expr {$vin_y - 0.25}] 0.5 [expr {$vin_y + 0.25}]
+
+save $out_dir/dzcomp.mag
+gds write $out_dir/dzcomp.gds
