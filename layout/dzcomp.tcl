@@ -125,15 +125,6 @@ proc fingers {device x0 w lengths gates nets} {
     set ::strip_right $x
 }
 
-# li from the poly contact of a logic gate to a column at x
-proc gate_out {gate x} {
-    set y [lindex $::pad_y 1]
-    set center [lindex $::gate $gate]
-    rect li [expr {min($center, $x) - 0.165}] [expr {$y - 0.085}] [expr {max($center, $x) + 0.165}] [expr {$y + 0.085}]
-    cut mcon $x $y
-    return $y
-}
-
 # the first gate of net in a pair row, up to first metal; a short gate has no
 # room beside its drains, so its upper strap is led out past the left end
 proc gate_contact {net} {
@@ -365,12 +356,27 @@ foreach net {inp inn} {
     track 0 $x $y
     pin $net m2 0 [expr {$y - 0.18}] 0.3 [expr {$y + 0.18}]
 }
-set plus_drains $vias(first)
-set stage_x [lindex $plus_drains 0]
+
+# the load and the second stage drop onto the first strap where no minus drain
+# rises past it: over a plus drain or a source
+set centre [expr {($pair_left + $row_right) / 2}]
+set landings $vias(first)
+foreach region $row_net x $row_region {
+    if {$region eq "s"} {lappend landings $x}
+}
+set load_x [lindex $vias(first) 0]
+foreach x $vias(first) {
+    if {abs($x - $centre) < abs($load_x - $centre)} {set load_x $x}
+}
+set stage_x -1e9
+foreach x $landings {
+    if {$x <= $load_x - 4.5 && $x > $stage_x} {set stage_x $x}
+}
+lappend vias(first) $stage_x
 
 # mirror load, Mdiode at the ends and Mload in the middle over a plus drain,
 # so that the drain of Mload falls straight to the first strap
-set load_left [expr {[lindex $plus_drains end] - 3 * 0.79 - 0.145}]
+set load_left [expr {$load_x - 3 * 0.79 - 0.145}]
 frame 0 $load_base -1
 pair_row p $load_left 2.0 0.5 {{a s b s a}} {vin mirror first mirror mirror} {2 4} [expr {$load_base - $vin_y}] 0
 set load_right $row_right
@@ -397,6 +403,7 @@ fingers nlvt [expr {$stage_x - 0.365}] 0.42 0.15 {{first b}} {second foot}
 lassign $region down_second down_foot
 cut mcon $stage_x [lindex $pad_y 0]
 column $stage_x [lindex $pad_y 0] [local $first_strap]
+cut via1 $stage_x [local $first_strap]
 fingers n [expr {$stage_x + 0.635}] 2.0 0.15 {{foot b}} {foot vss}
 gate_to_region 0 0
 rect m1 [expr {$down_foot - 0.115}] 0.05 [expr {[lindex $region 0] + 0.115}] 0.37
@@ -421,66 +428,98 @@ track 0.2 [expr {$stage_x + 0.9}] $stage_vss_y
 cut via1 0.4 $stage_vss_y
 column 0.4 $vss_y $stage_vss_y
 
-# trigger and output: pmos on the supply rail, nmos under the upper ground
-# rail, and tracks between them
-set logic_base [expr {$vin_y + 0.75}]
-set track_y {}
-foreach {net level} {pmid 0 nmid 0 second 1 trigger 2 out 3} {
-    dict set track_y $net [expr {$logic_base + 1.75 + 0.6 * $level}]
-}
-set top_vss_y [expr {[dict get $track_y out] + 3.4}]
-set logic_top [expr {$top_vss_y - 0.85}]
-
-proc reach {x y net} {
-    if {$net in {vin vss}} {
-        column $x $y [local [expr {$net eq "vin" ? $::vin_y : $::top_vss_y}]]
-        return
-    }
-    set target [local [dict get $::track_y $net]]
-    column $x $y $target
-    cut via1 $x $target
-    lappend ::logic_vias($net) [expr {$::origin_x + $x}]
+# trigger and output in the manner of a standard cell, pmos on the supply
+# rail and nmos under the upper ground rail, their gates joined by poly across
+# the gap, so that trigger and out stay a few microns long; the gap holds, from
+# the bottom, pmid in li, the second poly bar, the trigger poly bars under the
+# trigger li, and nmid in li
+set x [expr {$second_x - 0.365}]
+set p_base [expr {$vin_y + 0.6}]
+set n_base [expr {$p_base + 2.45}]
+set top_vss_y [expr {$n_base + 0.42 + 0.6}]
+foreach {net level} {pmid 1.12 second 1.46 trigger 1.8 nmid 2.14} {
+    set gap($net) [expr {$p_base + $level}]
 }
 
-proc logic {device x w l gates nets} {
-    set rail [expr {$device eq "p" ? "vin" : "vss"}]
-    fingers $device $x $w $l $gates $nets
-    foreach net $nets region $::region {
-        reach $region [expr {$net eq $rail ? 0 : $w}] $net
-    }
-    set column [expr {$::strip_right + 0.4}]
-    reach $column [gate_out 0 $column] [lindex $gates 0 0]
-    return [expr {$column + 0.5}]
-}
+frame 0 $p_base
+fingers p $x 0.84 {0.25 0.15} {{second -} {second -}} {vin pmid trigger}
+lassign $region p_vin p_pmid p_trigger
+set second_gates $gate
+fingers p [expr {$x + 1.6}] 0.42 0.15 {{trigger -}} {pmid vss}
+lassign $region feedback_pmid feedback_vss
+set feedback_gate $gate
+fingers p [expr {$x + 2.89}] 0.84 0.25 {{trigger -}} {vin out}
+lassign $region out_vin p_out
+set out_gate $gate
+frame 0 [expr {$n_base + 0.42}] -1
+fingers n $x 0.42 0.15 {{second -} {second -}} {vss nmid trigger}
+lassign $region n_vss n_nmid n_trigger
+lappend second_gates {*}$gate
+fingers n [expr {$x + 2.45}] 0.42 0.15 {{trigger -}} {nmid vin}
+lassign $region feedback_nmid feedback_vin
+lappend feedback_gate {*}$gate
+fingers n [expr {$x + 3.5}] 0.42 0.15 {{trigger -}} {vss out}
+lassign $region out_vss n_out
+lappend out_gate {*}$gate
 
-frame 0 $logic_base
-set x [expr {$second_x - 5.0}]
-set x [logic p $x 0.84 0.25 {{trigger t}} {vin out}]
-set x [logic p $x 0.42 0.15 {{trigger t}} {pmid vss}]
-set x [logic p $x 0.84 {0.25 0.15} {{second t} {second j}} {vin pmid trigger}]
-frame 0 $logic_top -1
-set x [logic n [expr {$x + 0.3}] 0.42 0.15 {{second t} {second j}} {vss nmid trigger}]
-set x [logic n $x 0.42 0.15 {{trigger t}} {nmid vin}]
-set x [logic n $x 0.42 0.15 {{trigger t}} {vss out}]
-
+# poly bars, each under its gate contact
 frame 0 0
-set block_right [expr {max($bias_right + 0.5, $x)}]
-lappend logic_vias(second) $second_x
-lappend logic_vias(out) [expr {$block_right - 0.2}]
-foreach {net y} $track_y {
-    set xs [lsort -real $logic_vias($net)]
-    track [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y
+set p_top [expr {$p_base + 0.84}]
+set second_contact [expr {$x + 0.365}]
+foreach {centers sides y contact_x} [list $second_gates {p p n n} $gap(second) $second_contact \
+        $feedback_gate {p n} $gap(trigger) [expr {$x + 2.39}] $out_gate {p n} $gap(trigger) [expr {$x + 3.56}]] {
+    foreach center $centers side $sides {
+        set edge [expr {$side eq "p" ? $p_base + 0.4 : $n_base}]
+        rect poly [expr {$center - 0.075}] $edge [expr {$center + 0.075}] $y
+    }
+    set left [expr {min([tcl::mathfunc::min {*}$centers] - 0.075, $contact_x - 0.165)}]
+    set right [expr {max([tcl::mathfunc::max {*}$centers] + 0.075, $contact_x + 0.165)}]
+    rect poly $left [expr {$y - 0.165}] $right [expr {$y + 0.165}]
+    rect pc [expr {$contact_x - 0.085}] [expr {$y - 0.085}] [expr {$contact_x + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$contact_x - 0.165}] [expr {$y - 0.085}] [expr {$contact_x + 0.165}] [expr {$y + 0.085}]
 }
-cut via2 $second_x [dict get $track_y second]
-rect m3 [expr {$second_x - 0.15}] $second_y [expr {$second_x + 0.15}] [dict get $track_y second]
-set y [dict get $track_y out]
-pin out m2 [expr {$block_right - 0.3}] [expr {$y - 0.18}] $block_right [expr {$y + 0.18}]
+
+# second from the riser, trigger and out across the gap, pmid and nmid in li
+cut mcon $second_contact $gap(second)
+cut via1 $second_contact $gap(second)
+cut via2 $second_contact $gap(second)
+rect m3 [expr {$second_x - 0.15}] $second_y [expr {$second_x + 0.15}] $gap(second)
+column $p_trigger $p_top [expr {$n_base + 0.42}]
+cut mcon $p_trigger $gap(trigger)
+rect li $p_trigger [expr {$gap(trigger) - 0.085}] [expr {$x + 3.56}] [expr {$gap(trigger) + 0.085}]
+column $p_out $p_top $gap(second)
+column $n_out $gap(second) $n_base
+rect m1 [expr {$p_out - 0.115}] [expr {$gap(second) - 0.115}] [expr {$n_out + 0.115}] [expr {$gap(second) + 0.115}]
+foreach {a b y edge_a edge_b} [list $p_pmid $feedback_pmid $gap(pmid) $p_top [expr {$p_base + 0.42}] \
+        $n_nmid $feedback_nmid $gap(nmid) $n_base $n_base] {
+    rect li [expr {$a - 0.085}] [expr {$y - 0.085}] [expr {$b + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$a - 0.085}] $edge_a [expr {$a + 0.085}] $y
+    rect li [expr {$b - 0.085}] $edge_b [expr {$b + 0.085}] $y
+}
+
+# supplies
+foreach column_x [list $p_vin $out_vin] {
+    column $column_x $p_base $vin_y
+}
+column $feedback_vin $n_base $p_top
+foreach column_x [list $n_vss $out_vss] {
+    column $column_x [expr {$n_base + 0.42}] $top_vss_y
+}
+column $feedback_vss [expr {$p_base + 0.42}] $top_vss_y
+
+# output, up to the top edge on second metal
+set block_right [expr {$bias_right + 0.5}]
+set block_top [expr {$top_vss_y + 0.5}]
+cut via1 $n_out $gap(second)
+rect m2 [expr {$n_out - 0.13}] $gap(second) [expr {$n_out + 0.13}] $block_top
+pin out m2 [expr {$n_out - 0.13}] [expr {$block_top - 0.3}] [expr {$n_out + 0.13}] $block_top
 
 # rails, wells and the tie between the two ground rails
 tap p 0 $block_right $vss_y
 tap n 0 $block_right $vin_y
 tap p 0 $block_right $top_vss_y
-rect nwell -0.2 [expr {$vin_y - 0.385}] [expr {$block_right + 0.2}] [expr {$logic_base + 0.84 + 0.18}]
+rect nwell -0.2 [expr {$vin_y - 0.385}] [expr {$block_right + 0.2}] [expr {$vin_y + 0.6}]
+rect nwell [expr {$x - 0.3}] $vin_y [expr {$x + 4.0}] [expr {$p_top + 0.18}]
 rect nwell [expr {$load_left - 0.2}] [expr {$load_base - 2.18}] [expr {$load_right + 0.2}] $vin_y
 rect nwell [expr {$up_left - 0.18}] [expr {$stage_base - 0.18}] [expr {$up_left + 1.01}] $vin_y
 set tie [expr {$block_right - 0.3}]
@@ -492,5 +531,7 @@ rect m3 [expr {$tie - 0.15}] $vss_y [expr {$tie + 0.15}] $top_vss_y
 pin vss m1 0 [expr {$vss_y - 0.25}] 0.5 [expr {$vss_y + 0.25}]
 pin vin m1 0 [expr {$vin_y - 0.25}] 0.5 [expr {$vin_y + 0.25}]
 
-save $out_dir/dzcomp.mag
-gds write $out_dir/dzcomp.gds
+# saved from its folder, so that the cell keeps its bare name
+cd $out_dir
+save dzcomp
+gds write dzcomp.gds
