@@ -60,7 +60,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # diffusion strip
 # a gate is {net side}: side t or b places its poly contact above or below the
-# strip, j joins it by poly to the contact of the finger before it
+# strip, and any other side leaves the gate without one
 set devices {
     n    {ndiff ndc nfet 0.275}
     nlvt {ndiff ndc nfetlvt 0.275}
@@ -74,7 +74,6 @@ proc fingers {device x0 w lengths gates nets} {
     }
     set ::region {}
     set ::gate {}
-    set ::gates $gates
     set ::strip_w $w
     set ::pad_y [list [expr {-$offset}] [expr {$w + $offset}]]
     set x $x0
@@ -110,11 +109,6 @@ proc fingers {device x0 w lengths gates nets} {
                 rect poly [expr {$center - $pad}] $low [expr {$center + $pad}] [expr {$low + 0.33}]
                 rect pc [expr {$center - 0.085}] [expr {$low + 0.08}] [expr {$center + 0.085}] [expr {$low + 0.25}]
                 rect li [expr {$center - 0.165}] [expr {$low + 0.08}] [expr {$center + 0.165}] [expr {$low + 0.25}]
-            }
-            j {
-                set high [expr {$w + $offset + 0.165}]
-                set previous [lindex $::gate end-1]
-                rect poly [expr {$previous - $pad}] [expr {$high - 0.33}] [expr {$center + $pad}] $high
             }
         }
         rect poly $left $low $right $high
@@ -152,7 +146,8 @@ proc gate_to_region {gate region {side b}} {
 
 # drains are shared by two fingers of one device; an odd device keeps its
 # single finger beside a break in the middle, so each row ends on its source
-# and no dummy loads a drain; the first device sits compact about the centre
+# and no dummy loads a drain; device a sits compact about the centre, which
+# keeps the first-stage node short
 proc finger_order {count_a count_b} {
     set singles {}
     if {$count_a % 2} {lappend singles a}
@@ -335,7 +330,7 @@ set stage_vss_y [expr {$mirror_strap + 3.9}]
 set load_base [expr {$mirror_strap + 3.52}]
 set vin_y [expr {$load_base + 1.28}]
 
-# bias mirror, Mbias and Mtail in 0.5 um fingers of one width
+# bias mirror; Mtail is 4.5 times Mbias, so both are drawn in 0.5 um fingers
 frame 0 $bias_base
 pair_row n 1.0 0.5 4 [finger_order 2 9] {vss bias tail bias bias} {1 2} [expr {$vss_y - $bias_base}] 0
 set bias_right $row_right
@@ -396,7 +391,7 @@ join_vias first $first_strap
 join_vias mirror $mirror_strap
 pin bias m2 0 [expr {$bias_strap - 0.18}] 0.3 [expr {$bias_strap + 0.18}]
 
-# second stage over the first plus drain: Mup and Mdown share one poly gate,
+# second stage beside the load: Mup and Mdown share one poly gate,
 # whose contact falls straight to the first strap
 frame 0 $stage_base
 fingers nlvt [expr {$stage_x - 0.365}] 0.42 0.15 {{first b}} {second foot}

@@ -56,7 +56,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # diffusion strip
 # a gate is {net side}: side t or b places its poly contact above or below the
-# strip, j joins it by poly to the contact of the finger before it
+# strip, and any other side leaves the gate without one
 set devices {
     n    {ndiff ndc nfet 0.275}
     nlvt {ndiff ndc nfetlvt 0.275}
@@ -70,7 +70,6 @@ proc fingers {device x0 w lengths gates nets} {
     }
     set ::region {}
     set ::gate {}
-    set ::gates $gates
     set ::strip_w $w
     set ::pad_y [list [expr {-$offset}] [expr {$w + $offset}]]
     set x $x0
@@ -106,11 +105,6 @@ proc fingers {device x0 w lengths gates nets} {
                 rect poly [expr {$center - $pad}] $low [expr {$center + $pad}] [expr {$low + 0.33}]
                 rect pc [expr {$center - 0.085}] [expr {$low + 0.08}] [expr {$center + 0.085}] [expr {$low + 0.25}]
                 rect li [expr {$center - 0.165}] [expr {$low + 0.08}] [expr {$center + 0.165}] [expr {$low + 0.25}]
-            }
-            j {
-                set high [expr {$w + $offset + 0.165}]
-                set previous [lindex $::gate end-1]
-                rect poly [expr {$previous - $pad}] [expr {$high - 0.33}] [expr {$center + $pad}] $high
             }
         }
         rect poly $left $low $right $high
@@ -336,7 +330,8 @@ set x2 [expr {$fold_x - 1.0}]
 rect nsd $x1 [expr {$well_tap_y - 0.205}] $x2 [expr {$well_tap_y + 0.205}]
 rect nsc [expr {$x1 + 0.12}] [expr {$well_tap_y - 0.085}] [expr {$x2 - 0.12}] [expr {$well_tap_y + 0.085}]
 rect li [expr {$x1 + 0.04}] [expr {$well_tap_y - 0.165}] [expr {$x2 - 0.04}] [expr {$well_tap_y + 0.165}]
-foreach x [list 6.0 16.0 26.0 36.0 46.0] {
+foreach step {0 1 2 3 4} {
+    set x [expr {$stack_x + 3.0 + 10.0 * $step}]
     cut mcon $x $well_tap_y
     column $x $well_tap_y [dict get $channel_b vin]
     cut via1 $x [dict get $channel_b vin]

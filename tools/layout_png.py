@@ -1,5 +1,7 @@
 import argparse
 import os
+import struct
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -25,3 +27,12 @@ box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
 view.zoom_box(box)
 height = max(120, round(args.width * box.height() / box.width()))
 view.save_image(args.png, args.width, height)
+
+# a text chunk after the header names the generator
+with open(args.png, "rb") as picture:
+    data = picture.read()
+text = b"Comment\0rendered by tools/layout_png.py from " + os.path.basename(args.gds).encode()
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+header_end = 8 + 25
+with open(args.png, "wb") as picture:
+    picture.write(data[:header_end] + chunk + data[header_end:])
