@@ -298,12 +298,16 @@ proc strap {net y {extend {}}} {
     track [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $y
 }
 
-# vias of one net on one strap that come too close for first metal are joined
+# vias of one net on one strap that come too close for first metal, or for
+# their cuts, are joined
 proc join_vias {net y} {
     set xs [lsort -real $::vias($net)]
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
         if {$b - $a < 0.5} {
             rect m1 [expr {$a - 0.18}] [expr {$y - 0.13}] [expr {$b + 0.18}] [expr {$y + 0.13}]
+        }
+        if {$b - $a < 0.35} {
+            rect via1 [expr {$a - 0.13}] [expr {$y - 0.13}] [expr {$b + 0.13}] [expr {$y + 0.13}]
         }
     }
 }
@@ -365,7 +369,10 @@ foreach x $vias(first) {
 }
 set stage_x -1e9
 foreach x $landings {
-    if {$x <= $load_x - 4.5 && $x > $stage_x} {set stage_x $x}
+    if {$x <= $load_x - 4.8 && $x > $stage_x} {set stage_x $x}
+}
+if {$stage_x < $pair_left} {
+    error "no place on the first strap for the second stage left of the load"
 }
 lappend vias(first) $stage_x
 
