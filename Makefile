@@ -11,6 +11,9 @@ GATES := build/logic/dldo_ctrl.spice
 CONTROL_PORTS := clk32k reset_n test_mode test_clk test_data cmp_lo cmp_hi decision ready delay_out \
   code6 code5 code4 code3 code2 code1 code0 clk_sa delay_in cmp_lo_pin cmp_hi_pin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := dzcomp iref
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 LOAD ?= 1u
 STEP ?= 20u
@@ -18,9 +21,11 @@ SAMPLES ?= 4
 CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
 BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates unit signoff test typ corners crossed clean
+.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout clean
 
-all: netlists cosim gates
+all: netlists cosim gates layouts
+
+layouts: $(DRAWN:%=build/layout/%.mag)
 
 netlists: $(NETLISTS)
 
@@ -79,6 +84,23 @@ crossed: all
 	done; wait
 	cat build/crossed/*.txt > results/crossed.txt
 	@! grep -q "^exit status" results/crossed.txt
+
+# Magic can end a script that failed with status 0, so the cell is checked
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no layout written for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+doc/%.png: build/layout/%.mag tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py build/layout/$*.gds $@
+
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/xschem/%.spice) $(DRAWN:%=doc/%.png)
+	@status=0; for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || status=1; \
+	done; \
+	for cell in $(DRAWN); do \
+	  echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
