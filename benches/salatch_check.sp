@@ -119,10 +119,14 @@ let decision_ok = (decision_below gt half) & (decision_above lt half) & (sampled
 echo "decision_ok = $&decision_ok"
 
 * decision to ready where VOUT steps 10 mV above VREF, beyond any offset in range
+* a latch that decides wrongly gives no edge here, so the figure is printed only when found
 let td = edge[5]
+let margin = -1
 meas tran margin trig v(decision) val=$&half fall=1 td=$&td targ v(ready) val=$&half rise=1 td=$&td
-let decision_margin_ns = 1e9*margin
-echo "decision_margin_ns = $&decision_margin_ns"
+if margin > 0
+  let decision_margin_ns = 1e9*margin
+  echo "decision_margin_ns = $&decision_margin_ns"
+end
 
 * supply current over four dithering periods, delay idle
 let from = t0 + 7.75*period
@@ -152,13 +156,16 @@ echo "rearm_charge_fc = $&rearm_charge_fc"
 
 * offset from the decision flip on a slow VOUT ramp
 let td = t0 + 14.75*period
+let flip = -1
 meas tran flip when v(decision)=$&half fall=1 td=$&td
-let at = flip - period
-meas tran vout_last find v(vout_source) at=$&at
-meas tran vout_first find v(vout_source) at=$&flip
-meas tran vref_level find v(vref_source) at=$&at
-let offset_mv = 1000*(0.5*(vout_last + vout_first) - vref_level)
-echo "offset_mv = $&offset_mv"
+if flip > 0
+  let at = flip - period
+  meas tran vout_last find v(vout_source) at=$&at
+  meas tran vout_first find v(vout_source) at=$&flip
+  meas tran vref_level find v(vref_source) at=$&at
+  let offset_mv = 1000*(0.5*(vout_last + vout_first) - vref_level)
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 
 .end
