@@ -1,6 +1,7 @@
 iref start-up from supply ramps of 1 us, 1 ms and 100 ms
 
 * every ramp ends at tend, so one transient serves all three copies
+* a diode-connected unit of the array replica stands in for the array on bias_array
 .param tend=100m
 
 * 1 us ramp
@@ -11,8 +12,7 @@ vsense1 bias_lo1 diode_lo1 0
 xdiode_lo1 diode_lo1 diode_lo1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode_hi1 bias_hi1 bias_hi1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode_latch1 bias_latch1 bias_latch1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xarray1 vin1 0 vout1 bias_array1 0 0 0 0 0 0 0 parray
-vout1 vout1 0 {vref}
+xreplica1 bias_array1 bias_array1 vin1 vin1 sky130_fd_pr__pfet_01v8 L=6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * 1 ms ramp
 vsupply2 supply2 0 pwl(0 0 {tend-1m} 0 {tend} {vdd})
@@ -22,8 +22,7 @@ vsense2 bias_lo2 diode_lo2 0
 xdiode_lo2 diode_lo2 diode_lo2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode_hi2 bias_hi2 bias_hi2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode_latch2 bias_latch2 bias_latch2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xarray2 vin2 0 vout2 bias_array2 0 0 0 0 0 0 0 parray
-vout2 vout2 0 {vref}
+xreplica2 bias_array2 bias_array2 vin2 vin2 sky130_fd_pr__pfet_01v8 L=6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * 100 ms ramp
 vsupply3 supply3 0 pwl(0 0 1u 0 {tend} {vdd})
@@ -33,8 +32,7 @@ vsense3 bias_lo3 diode_lo3 0
 xdiode_lo3 diode_lo3 diode_lo3 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode_hi3 bias_hi3 bias_hi3 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xdiode_latch3 bias_latch3 bias_latch3 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xarray3 vin3 0 vout3 bias_array3 0 0 0 0 0 0 0 parray
-vout3 vout3 0 {vref}
+xreplica3 bias_array3 bias_array3 vin3 vin3 sky130_fd_pr__pfet_01v8 L=6 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 set num_threads=1
