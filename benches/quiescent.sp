@@ -10,10 +10,10 @@ xdut vin vin_logic 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_l
 
 .control
 set num_threads=1
-save vout vin clk32k xdut.below xdut.above vsupply#branch vload_sense#branch vlogic#branch demand @m.xdut.xref.xmlo.msky130_fd_pr__pfet_01v8[id]
+save vout vin clk32k xdut.below xdut.above vsupply#branch vload_sense#branch vlogic#branch demand @m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
 * the gate-level handshake settles in nanoseconds, and longer steps let it land in a wrong state
 tran 1u 800u 0 200n uic
-let iref_current = abs(@m.xdut.xref.xmlo.msky130_fd_pr__pfet_01v8[id])
+let iref_current = abs(@m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
 meas tran iref_a avg iref_current from=720u to=800u
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"

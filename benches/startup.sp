@@ -9,9 +9,9 @@ xdut vin 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_lo_pin cmp_
 
 .control
 set num_threads=1
-save vout vin clk32k xdut.xcore.below xdut.xcore.above vsupply#branch vload_sense#branch demand @m.xdut.xcore.xref.xmlo.msky130_fd_pr__pfet_01v8[id]
+save vout vin clk32k xdut.xcore.below xdut.xcore.above vsupply#branch vload_sense#branch demand @m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
 tran 1u 2000u uic
-let iref_current = abs(@m.xdut.xcore.xref.xmlo.msky130_fd_pr__pfet_01v8[id])
+let iref_current = abs(@m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
 meas tran iref_a avg iref_current from=1800u to=2000u
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"
