@@ -11,13 +11,21 @@ GATES := build/logic/dldo_ctrl.spice
 CONTROL_PORTS := clk32k reset_n test_mode test_clk test_data cmp_lo cmp_hi decision ready delay_out \
   code6 code5 code4 code3 code2 code1 code0 clk_sa delay_in cmp_lo_pin cmp_hi_pin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := dzcomp iref
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 LOAD ?= 1u
 STEP ?= 20u
+SAMPLES ?= 4
+CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
+BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates unit signoff test typ clean
+.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout clean
 
-all: netlists cosim gates
+all: netlists cosim gates layouts
+
+layouts: $(DRAWN:%=build/layout/%.mag)
 
 netlists: $(NETLISTS)
 
@@ -60,6 +68,39 @@ typ: all
 	$(PYTHON) tools/typ_deck.py --load $(LOAD) --step $(STEP) --out build/typ/typ.sp
 	cd build/typ && ngspice -b typ.sp > typ.log 2>&1 || { tail -20 typ.log; exit 1; }
 	$(PYTHON) tools/measure.py $(if $(filter 0,$(STEP)),steady,loadstep) build/typ/waves.txt
+
+corners: all
+	@mkdir -p results
+	$(PYTHON) tools/corners.py --samples $(SAMPLES) --out results/corners.md
+
+# block testbenches at crossings of the supply, temperature and process ranges, outside sign-off
+crossed: all
+	@mkdir -p build/crossed results
+	@for bench in $(BLOCK_BENCHES); do \
+	  ( for corner in $(CROSSED_CORNERS); do \
+	      echo "== $$bench $$corner"; \
+	      signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 || echo "exit status $$?"; \
+	    done > build/crossed/$$bench.txt 2>&1 ) & \
+	done; wait
+	cat build/crossed/*.txt > results/crossed.txt
+	@! grep -q "^exit status" results/crossed.txt
+
+# Magic can end a script that failed with status 0, so the cell is checked
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no layout written for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+doc/%.png: build/layout/%.mag tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py build/layout/$*.gds $@
+
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/xschem/%.spice) $(DRAWN:%=doc/%.png)
+	@status=0; for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || status=1; \
+	done; \
+	for cell in $(DRAWN); do \
+	  echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 -400 0 0 {name=l10 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPAIR
 W=96
 L=4
-nf=1
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
