@@ -16,6 +16,7 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p9 lab=code2}
 C {devices/ipin.sym} -400 -40 0 0 {name=p10 lab=code1}
 C {devices/ipin.sym} -400 0 0 0 {name=p11 lab=code0}
 T {limiter replica} 0 -560 0 0 0.4 0.4 {}
+T {70 fingers in series, each a limiter finger, so replica and unit share one model bin and current density} 0 -530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MREPLICAT
 W=1
 L=6
@@ -30,11 +31,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l12 sig_type=std_logic lab=replica[88]}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l12 sig_type=std_logic lab=replica[68]}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l13 sig_type=std_logic lab=bias_array}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l14 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l15 sig_type=std_logic lab=vin}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MREPLICA[88:1]
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MREPLICA[68:1]
 W=1
 L=6
 nf=1
@@ -48,9 +49,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l16 sig_type=std_logic lab=replica[87:0]}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l16 sig_type=std_logic lab=replica[67:0]}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l17 sig_type=std_logic lab=bias_array}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l18 sig_type=std_logic lab=replica[88:1]}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l18 sig_type=std_logic lab=replica[68:1]}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l19 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MREPLICAB
 W=1
@@ -893,10 +894,11 @@ C {devices/lab_pin.sym} 4100 270 0 0 {name=l208 sig_type=std_logic lab=switch6}
 C {devices/lab_pin.sym} 4100 330 0 0 {name=l209 sig_type=std_logic lab=vss}
 T {units, code k switches 2^k of them} 0 440 0 0 0.4 0.4 {}
 T {each dummy takes back the channel charge its limiter gives the line when the switch turns} 0 470 0 0 0.4 0.4 {}
+T {limiter 3 fingers of 1 by 6 um: 18 um2 keeps the unit mismatch near 1.1 %, and the dummy has half its gate area} 0 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MLIMIT0
-W=6
+W=3
 L=6
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -930,7 +932,7 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l215 sig_type=std_logic lab=switch0}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l216 sig_type=std_logic lab=mid0}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l217 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MDUMMY0
-W=1.55
+W=0.78
 L=6
 nf=1
 mult=1
@@ -948,9 +950,9 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l219 sig_type=std_logic lab=bias_array
 C {devices/lab_pin.sym} 420 570 0 0 {name=l220 sig_type=std_logic lab=drive0_b}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l221 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MLIMIT1[1:0]
-W=6
+W=3
 L=6
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -984,7 +986,7 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l227 sig_type=std_logic lab=switch1}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l228 sig_type=std_logic lab=mid1[1:0]}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l229 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MDUMMY1[1:0]
-W=1.55
+W=0.78
 L=6
 nf=1
 mult=1
@@ -1002,9 +1004,9 @@ C {devices/lab_pin.sym} 980 600 0 0 {name=l231 sig_type=std_logic lab=bias_array
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l232 sig_type=std_logic lab=drive1_b}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l233 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MLIMIT2[3:0]
-W=6
+W=3
 L=6
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1038,7 +1040,7 @@ C {devices/lab_pin.sym} 1380 600 0 0 {name=l239 sig_type=std_logic lab=switch2}
 C {devices/lab_pin.sym} 1420 570 0 0 {name=l240 sig_type=std_logic lab=mid2[3:0]}
 C {devices/lab_pin.sym} 1420 600 0 0 {name=l241 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MDUMMY2[3:0]
-W=1.55
+W=0.78
 L=6
 nf=1
 mult=1
@@ -1056,9 +1058,9 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l243 sig_type=std_logic lab=bias_arra
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l244 sig_type=std_logic lab=drive2_b}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l245 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MLIMIT3[7:0]
-W=6
+W=3
 L=6
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1092,7 +1094,7 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l251 sig_type=std_logic lab=switch3}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l252 sig_type=std_logic lab=mid3[7:0]}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l253 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 600 0 0 {name=MDUMMY3[7:0]
-W=1.55
+W=0.78
 L=6
 nf=1
 mult=1
@@ -1110,9 +1112,9 @@ C {devices/lab_pin.sym} 2180 600 0 0 {name=l255 sig_type=std_logic lab=bias_arra
 C {devices/lab_pin.sym} 2220 570 0 0 {name=l256 sig_type=std_logic lab=drive3_b}
 C {devices/lab_pin.sym} 2220 600 0 0 {name=l257 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=MLIMIT4[15:0]
-W=6
+W=3
 L=6
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1146,7 +1148,7 @@ C {devices/lab_pin.sym} 2580 600 0 0 {name=l263 sig_type=std_logic lab=switch4}
 C {devices/lab_pin.sym} 2620 570 0 0 {name=l264 sig_type=std_logic lab=mid4[15:0]}
 C {devices/lab_pin.sym} 2620 600 0 0 {name=l265 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MDUMMY4[15:0]
-W=1.55
+W=0.78
 L=6
 nf=1
 mult=1
@@ -1164,9 +1166,9 @@ C {devices/lab_pin.sym} 2780 600 0 0 {name=l267 sig_type=std_logic lab=bias_arra
 C {devices/lab_pin.sym} 2820 570 0 0 {name=l268 sig_type=std_logic lab=drive4_b}
 C {devices/lab_pin.sym} 2820 600 0 0 {name=l269 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 600 0 0 {name=MLIMIT5[31:0]
-W=6
+W=3
 L=6
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1200,7 +1202,7 @@ C {devices/lab_pin.sym} 3180 600 0 0 {name=l275 sig_type=std_logic lab=switch5}
 C {devices/lab_pin.sym} 3220 570 0 0 {name=l276 sig_type=std_logic lab=mid5[31:0]}
 C {devices/lab_pin.sym} 3220 600 0 0 {name=l277 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 600 0 0 {name=MDUMMY5[31:0]
-W=1.55
+W=0.78
 L=6
 nf=1
 mult=1
@@ -1218,9 +1220,9 @@ C {devices/lab_pin.sym} 3380 600 0 0 {name=l279 sig_type=std_logic lab=bias_arra
 C {devices/lab_pin.sym} 3420 570 0 0 {name=l280 sig_type=std_logic lab=drive5_b}
 C {devices/lab_pin.sym} 3420 600 0 0 {name=l281 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 600 0 0 {name=MLIMIT6[63:0]
-W=6
+W=3
 L=6
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1254,7 +1256,7 @@ C {devices/lab_pin.sym} 3780 600 0 0 {name=l287 sig_type=std_logic lab=switch6}
 C {devices/lab_pin.sym} 3820 570 0 0 {name=l288 sig_type=std_logic lab=mid6[63:0]}
 C {devices/lab_pin.sym} 3820 600 0 0 {name=l289 sig_type=std_logic lab=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 600 0 0 {name=MDUMMY6[63:0]
-W=1.55
+W=0.78
 L=6
 nf=1
 mult=1
