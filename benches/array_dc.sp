@@ -1,12 +1,13 @@
 power array current against code, one operating point per code
 
-* reference nodes that seed every operating point, set from the first one
-.param seed_line=0.3 seed_sink=0.41 seed_mirror={vdd-0.8} seed_cascode=0.36 seed_middle={vdd-0.08} seed_start={vdd}
+* guesses near the running state for the first operating point, whose own values then seed every code
+.param seed_line={vdd-1.19} seed_sink=0.44 seed_mirror={vdd-0.81} seed_cascode={vdd-1.2} seed_middle={vdd-0.09} seed_start={vdd}
 .nodeset v(bias_array)={seed_line} v(xref.sink_gate)={seed_sink} v(xref.mirror_gate)={seed_mirror}
 .nodeset v(xref.scm_gate)={seed_cascode} v(xref.scm_mid)={seed_middle} v(xref.start)={seed_start}
 
 * the line voltage sets every unit, and the default reltol leaves a tenth of a unit of error at high codes
-.options klu reltol=1e-5
+* gmin stepping crawls on the reference's nanoampere nodes, so Newton gets more iterations first
+.options klu reltol=1e-5 itl1=400 itl2=400
 
 * supply and bias
 vsupply supply 0 {vdd}

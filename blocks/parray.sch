@@ -894,7 +894,7 @@ C {devices/lab_pin.sym} 4100 270 0 0 {name=l208 sig_type=std_logic lab=switch6}
 C {devices/lab_pin.sym} 4100 330 0 0 {name=l209 sig_type=std_logic lab=vss}
 T {units, code k switches 2^k of them} 0 440 0 0 0.4 0.4 {}
 T {each dummy takes back the channel charge its limiter gives the line when the switch turns} 0 470 0 0 0.4 0.4 {}
-T {limiter 3 fingers of 1 by 6 um: 18 um2 keeps the unit mismatch near 1.1 %, and the dummy has half its gate area} 0 500 0 0 0.3 0.3 {}
+T {limiter of three 1 by 6 um fingers, 18 um2 for a unit mismatch near 1.1 %, and a dummy of half its gate area} 0 500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MLIMIT0
 W=3
 L=6

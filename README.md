@@ -128,8 +128,8 @@ prints that list.
 ## Known limits
 
 The array cannot sink current, so a fall in load recovers at the rate the load discharges the
-1 nF capacitor. After power-up the array's bias line settles with a time constant of about 2 ms,
-and heavy loads (40 and 70 uA) fire the low comparator until it has. The full list of open items,
+1 nF capacitor. After power-up the array's unit current is within 2 % of its final value only 1.9 to 3.0 ms
+later (bias_settle), and heavy loads (40 and 70 uA) fire the low comparator until it has. The full list of open items,
 with figures, is `signoff/pending`, and the design failures met so far are in `doc/failures.md`.
 
 ## Tools

@@ -34,13 +34,21 @@ The twenty-fold sink mirror put about 3 pF on the reference's sink gate, which s
 from 241 us to 1229 us on the 1 ms ramp, and the start-up kick charged the timer in microseconds.
 It was taken out again, and the line is held low until the reference runs.
 
-**Open: the array bias settles in milliseconds.** Released from ground, the line approaches its
-final voltage with a time constant of about C/gm, 50 pF over the replica's 25 nS in strong
-inversion, about 2 ms. The unit current is 2.5 uA at 0.2 ms, 1.2 uA at 1 ms and within 2 % at 2 ms
-(tt). While it falls the loop must keep raising the code, and the integrator's sixteenth of a unit
-per clock period cannot follow, so the low comparator fires every 30 to 60 us at 40 and 70 uA in
-the first millisecond. A fix needs more replica transconductance on the line during start-up
-without loading the reference, for example a buffered copy of a small replica node.
+**Open: the array bias settles in milliseconds.** Released from ground, the line rises on the
+replica's large-signal current (about 25 nA into 25 pF) and then approaches its final voltage with
+a time constant of C/gm, about 0.6 ms. With the limiters halved in area the unit current reaches
+2 % of its final value 2.4, 1.9 and 3.0 ms after a 1 us supply ramp (bias_settle at tt, slow_cold
+and fast_hot, extracted reference), against 4.7, 3.5 and 6.4 ms with the former array. The reference
+itself is within 2 % at 0.33, 0.23 and 0.39 ms. Any replica settles no faster than C nUT/I, 0.2 ms
+per time constant for 25 pF on 4 nA, so 2 % within 300 us of the reference's start needs about
+50 nA on the line for a few hundred microseconds. A follower was tried in a simulation of the
+array alone: the replica kept alone on bias_array (about 4 pF) and a five-transistor amplifier
+with a 0.3 uA tail copying it onto the limiter gates gave 2 % at 391 us at tt, but only while the
+amplifier stayed on. Its window could not be closed from inside the array, which sees neither the
+reference's start nor its settling: on a 1 us ramp the clamp lets go of bias_array within 3 us,
+at slow_cold the released line sits at only 0.14 V, and the quiescent and efficiency windows
+begin about 650 us after power-up, so a timer tracking the reference to 20 % cannot both cover the
+settling and end in time. A window from the reference's own start node is the likely fix.
 
 **Open: firings after the load step.** With the step 2 ms after power-up, the search ends within
 about 100 us, but a 16-unit step can leave the base several units off inside the deadzone, and the
@@ -110,9 +118,20 @@ array_dc run reported a false non-monotonic step. The array testbenches use Gear
 **Open: reference current.** The reference core draws about 8.7 nA against a budget of 6 nA.
 Narrower or longer stacks went back to the fold.
 
-**Open: unit current spread.** The unit current follows the replica current to a power of about
-1.45, from 0.75 uA (fast_hot) to 1.26 uA (slow_cold), and up to 1.43 uA in tt mismatch samples.
-The replica stack runs at another inversion level than a unit.
+**Unit current followed the reference to a power of 1.45.** The limiter was one 6 um finger and
+each replica device a 1 um finger, which fall in different width bins of the kit's model, so a unit
+drew about twice the replica's current density at the same gate voltage and the ratio moved with
+corner and bias. The limiter is now three 1 um by 6 um fingers and the replica 70 such fingers in
+series, so both share one bin and one current density. The unit current follows the reference
+one to one: 934, 1086 and 807 nA at tt, slow_cold and fast_hot (array_dc, extracted reference),
+against 1373, 1688 and 1128 nA before. The limiter's 18 um2 keeps its mismatch at about 1.1 %
+(1 sigma, from the model's threshold mismatch and the unit's gm/I of 7 to 8).
+
+**Open: unit current spread over samples.** In 30 samples per corner the unit current spans 773 to
+1152 nA at tt, 918 to 1310 nA at slow_cold and 679 to 980 nA at fast_hot. The spread is the
+reference's own (iref_na sigma about 10 %). A sensitivity run of the schematic reference puts most
+of it on the sink mirror pair and the pfet diode (MSINK2, MDIODE and MSINK1, about 7 % each for
+one sigma of their threshold mismatch), which the array cannot correct.
 
 ## StrongARM latch
 
