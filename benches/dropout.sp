@@ -1,5 +1,6 @@
 full load at 0.95 V
-.param load_before=20u load_after=140u step_at=300u load_edge=1200u reset_at=40u
+* the ramp starts once the array bias line has settled, 1.9 ms after power-up at slow_cold
+.param load_before=20u load_after=140u step_at=2000u load_edge=1200u reset_at=40u
 .include $ROOT/sim/dldo.sp
 .include $ROOT/sim/dldo_ctrl_cosim.sp
 .model dldo_logic d_cosim simulation="$ROOT/build/cosim/dldo_ctrl_cosim.so"
@@ -10,9 +11,9 @@ xdut vin 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_lo_pin cmp_
 .control
 set num_threads=1
 save vout vin clk32k xdut.xcore.below xdut.xcore.above vsupply#branch vload_sense#branch demand @m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
-tran 1u 1500u uic
+tran 1u 3200u uic
 let iref_current = abs(@m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
-meas tran iref_a avg iref_current from=1350u to=1500u
+meas tran iref_a avg iref_current from=3050u to=3200u
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"
 let cmp_lo = v(xdut.xcore.below)

@@ -1,5 +1,6 @@
 load step from 1 to 20 uA
-.param load_before=1u load_after=20u step_at=2000u load_edge=100n reset_at=40u
+* the step comes once the array bias line has settled, within 3 ms of power-up at every corner
+.param load_before=1u load_after=20u step_at=3200u load_edge=100n reset_at=40u
 .include $ROOT/sim/dldo.sp
 .include $ROOT/sim/dldo_ctrl_cosim.sp
 .model dldo_logic d_cosim simulation="$ROOT/build/cosim/dldo_ctrl_cosim.so"
@@ -10,9 +11,9 @@ xdut vin 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_lo_pin cmp_
 .control
 set num_threads=1
 save vout vin clk32k xdut.xcore.below xdut.xcore.above vsupply#branch vload_sense#branch demand @m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
-tran 1u 3000u uic
+tran 1u 4200u uic
 let iref_current = abs(@m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
-meas tran iref_a avg iref_current from=2700u to=3000u
+meas tran iref_a avg iref_current from=3900u to=4200u
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"
 let cmp_lo = v(xdut.xcore.below)

@@ -1,6 +1,10 @@
 steady state at a constant load
 .param load=1u
 .param load_before={load} load_after={load} step_at=1 load_edge=100n reset_at=40u
+
+* heavy loads are measured once the array's bias line has settled, within 3 ms of power-up
+.csparam tstop = {load > 5u ? 3.5m : 1m}
+.csparam tfrom = {load > 5u ? 3.4m : 0.9m}
 .include $ROOT/sim/dldo.sp
 .include $ROOT/sim/dldo_ctrl_cosim.sp
 .model dldo_logic d_cosim simulation="$ROOT/build/cosim/dldo_ctrl_cosim.so"
@@ -11,9 +15,9 @@ xdut vin 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_lo_pin cmp_
 .control
 set num_threads=1
 save vout vin clk32k xdut.xcore.below xdut.xcore.above vsupply#branch vload_sense#branch demand @m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
-tran 1u 1000u uic
+tran 1u $&tstop uic
 let iref_current = abs(@m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
-meas tran iref_a avg iref_current from=900u to=1000u
+meas tran iref_a avg iref_current from=$&tfrom to=$&tstop
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"
 let cmp_lo = v(xdut.xcore.below)
