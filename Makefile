@@ -18,6 +18,7 @@ PYTHON_EXE ?= python3
 LOAD ?= 1u
 STEP ?= 20u
 SAMPLES ?= 4
+JOBS ?= 4
 CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
 BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
@@ -71,7 +72,7 @@ typ: all
 
 corners: all
 	@mkdir -p results
-	$(PYTHON) tools/corners.py --samples $(SAMPLES) --out results/corners.md
+	$(PYTHON) tools/corners.py --samples $(SAMPLES) --jobs $(JOBS) --out results/corners.md
 
 # block testbenches at crossings of the supply, temperature and process ranges, outside sign-off
 crossed: all

@@ -16,26 +16,31 @@ module dldo_ctrl (
   output logic       cmp_hi_pin
 );
 
-  localparam logic [7:0] BaseMax   = 8'd254;
-  localparam logic [5:0] StepFirst = 6'd32;
-  localparam logic [4:0] QuietRun  = 5'd16;
-  localparam int         Kick      = 32;
+  localparam logic [7:0] BaseMax    = 8'd254;
+  localparam logic [2:0] ScaleFirst = 3'd5;
+  localparam logic [2:0] ScaleLate  = 3'd3;
+  localparam logic [2:0] ScaleMax   = 3'd6;
+  localparam logic [4:0] HandOver   = 5'd3;
+  localparam logic [4:0] FastRun    = 5'd16;
+  localparam int         Kick       = 32;
 
   logic [7:0] base;
   logic [2:0] fraction;
   logic       dither;
-  logic [5:0] step;
+  logic [2:0] scale;
+  logic       searched;
   logic       side_low;
+  logic       narrowing;
+  logic       held;
   logic [4:0] quiet;
   logic [6:0] test_code;
 
   logic       recent_set, recent_clear, recent;
-  logic       tick_request, comparator_request, rearm_request, fresh;
-  logic       comparator_any, request_clear, same_side;
+  logic       tick_request, low_request, high_request, rearm_request, fresh;
+  logic       comparator_any, request_clear;
 
   assign comparator_any = cmp_lo | cmp_hi;
   assign recent         = recent_set ^ recent_clear;
-  assign same_side      = (cmp_lo & side_low) | (cmp_hi & ~side_low);
   assign request_clear  = ready | ~reset_n;
   assign delay_in       = recent;
 
@@ -44,9 +49,15 @@ module dldo_ctrl (
     if (request_clear) tick_request <= 1'b0;
     else               tick_request <= ~comparator_any;
 
-  always_ff @(posedge comparator_any or posedge request_clear)
-    if (request_clear) comparator_request <= 1'b0;
-    else               comparator_request <= ~(recent & same_side);
+  // One request per comparator, so that no flip-flop samples data derived from its own clock edge.
+  // A re-entry on the side of the last step within the re-arm delay waits for the delay.
+  always_ff @(posedge cmp_lo or posedge request_clear)
+    if (request_clear) low_request <= 1'b0;
+    else               low_request <= ~(recent & side_low);
+
+  always_ff @(posedge cmp_hi or posedge request_clear)
+    if (request_clear) high_request <= 1'b0;
+    else               high_request <= ~(recent & ~side_low);
 
   // re-fire after the delay has reset, so that its next rising edge is clean
   always_ff @(negedge delay_out or posedge request_clear)
@@ -62,7 +73,7 @@ module dldo_ctrl (
     else           fresh <= 1'b0;
 
   assign clk_sa = reset_n & ~test_mode &
-                  (tick_request | comparator_request | rearm_request | fresh);
+                  (tick_request | low_request | high_request | rearm_request | fresh);
 
   // recent step, set on ready and cleared by the delay, as two toggles
   logic event_step;
@@ -76,53 +87,73 @@ module dldo_ctrl (
     if (!reset_n) recent_clear <= 1'b0;
     else          recent_clear <= recent_set;
 
-  // search and dither share one saturating adder on the base and its fraction
-  logic [7:0]  base_start;
-  logic [5:0]  step_next;
+  // comparator high ever since the last step
+  always_ff @(posedge ready or negedge comparator_any)
+    if (!comparator_any) held <= 1'b0;
+    else                 held <= 1'b1;
+
+  // search step of 2^scale half units
+  logic [7:0] base_start;
+  logic [2:0] scale_next;
+  logic       search_start, late_start, reverse, halve;
+
+  assign base_start   = fresh ? {test_code, 1'b0} : base;
+  assign search_start = ~searched | (quiet >= HandOver);
+  assign late_start   = searched & (quiet < FastRun);
+  assign reverse      = cmp_lo != side_low;
+  assign halve        = cmp_hi & ((search_start & ~late_start) | (held & ~narrowing & ~search_start));
+
+  always_comb begin
+    if (search_start)
+      scale_next = late_start ? ScaleLate : ScaleFirst;
+    else if (reverse)
+      scale_next = (scale != 3'd0) ? scale - 3'd1 : 3'd0;
+    else if (held && !narrowing && scale != ScaleMax)
+      scale_next = scale + 3'd1;
+    else
+      scale_next = scale;
+  end
+
+  // search and integrator share one saturating adder on the base and its fraction
   logic        raise;
   logic [10:0] level, delta;
   logic [11:0] level_next;
   logic [10:0] level_limited;
 
-  assign base_start = fresh ? {test_code, 1'b0} : base;
   assign level      = {base_start, fresh ? 3'd0 : fraction};
-
-  always_comb begin
-    if (step == 6'd0 || quiet == QuietRun)
-      step_next = StepFirst;
-    else if (cmp_lo != side_low)
-      step_next = (step > 6'd1) ? step >> 1 : 6'd1;
-    else
-      step_next = step;
-  end
-
   assign raise      = event_step ? cmp_lo : decision;
-  assign delta      = event_step ? {2'b00, step_next, 3'b000} : 11'd1;
+  assign delta      = event_step        ? 11'd8 << scale_next :
+                      (quiet < FastRun) ? 11'd4 : 11'd1;
   assign level_next = raise ? {1'b0, level} + {1'b0, delta} : {1'b0, level} - {1'b0, delta};
 
   always_comb begin
-    if (!raise && level_next[11])                 level_limited = 11'd0;
+    if (event_step && halve)                      level_limited = {1'b0, level[10:1]};
+    else if (!raise && level_next[11])            level_limited = 11'd0;
     else if (raise && level_next[10:3] > BaseMax) level_limited = {BaseMax, 3'b111};
     else                                          level_limited = level_next[10:0];
   end
 
   always_ff @(posedge ready or negedge reset_n)
     if (!reset_n) begin
-      base     <= 8'd0;
-      fraction <= 3'd0;
-      dither   <= 1'b0;
-      step     <= 6'd0;
-      side_low <= 1'b0;
-      quiet    <= 5'd0;
+      base      <= 8'd0;
+      fraction  <= 3'd0;
+      dither    <= 1'b0;
+      scale     <= 3'd0;
+      searched  <= 1'b0;
+      side_low  <= 1'b0;
+      narrowing <= 1'b0;
+      quiet     <= 5'd0;
     end else begin
       {base, fraction} <= level_limited;
       if (event_step) begin
-        step     <= step_next;
-        side_low <= cmp_lo;
-        quiet    <= 5'd0;
+        scale     <= scale_next;
+        searched  <= 1'b1;
+        side_low  <= cmp_lo;
+        narrowing <= ~search_start & (narrowing | reverse);
+        quiet     <= 5'd0;
       end else begin
         dither <= decision;
-        if (quiet != QuietRun) quiet <= quiet + 5'd1;
+        if (quiet != 5'd31) quiet <= quiet + 5'd1;
       end
     end
 
@@ -134,16 +165,16 @@ module dldo_ctrl (
   assign cmp_lo_pin = test_mode & cmp_lo;
   assign cmp_hi_pin = test_mode & cmp_hi;
 
-  // array code: base plus dither in half units, the odd half applied in the clock's high phase
-  logic [8:0] code_mean;
+  // array code: the base in half units with its odd half in the clock's high phase, plus one unit of dither
+  logic [7:0] code_mean;
   logic [8:0] code_kicked;
 
-  assign code_mean = ({1'b0, base_start} + {7'd0, dither & ~fresh & clk32k, (dither & ~fresh) ^ clk32k}) >> 1;
+  assign code_mean = 8'(({1'b0, base_start} + {8'd0, clk32k}) >> 1) + {7'd0, dither & ~fresh};
 
   always_comb begin
-    if (cmp_lo)      code_kicked = code_mean + 9'(Kick);
-    else if (cmp_hi) code_kicked = (code_mean > 9'(Kick)) ? code_mean - 9'(Kick) : 9'd0;
-    else             code_kicked = code_mean;
+    if (cmp_lo)      code_kicked = {1'b0, code_mean} + 9'(Kick);
+    else if (cmp_hi) code_kicked = (code_mean > 8'(Kick)) ? {1'b0, code_mean} - 9'(Kick) : 9'd0;
+    else             code_kicked = {1'b0, code_mean};
   end
 
   // the array stays off while reset is asserted, kick included
