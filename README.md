@@ -7,8 +7,8 @@ from 0 to 70 C, with a 1 nF capacitor outside the macro, and draws tens of nanoa
 The control is hybrid. Two continuous-time deadzone comparators with built-in offsets watch VOUT
 against VREF. When either fires, a kick of 32 units is applied at once and an asynchronous binary
 search moves the base code, paced by the ready signal of a self-timed StrongARM latch. In steady
-state the same latch is clocked at 32.768 kHz and a linear search dithers the code by half a unit
-with a slow integrator behind it. Nothing is trimmed.
+state the same latch is clocked at 32.768 kHz and a linear search dithers the code by one unit
+with an integrator behind it. Nothing is trimmed.
 
 ```
  VIN ──┬──────────┬──────────────┬─────────────────────────────┐
@@ -78,33 +78,54 @@ current. The load step comes 2 ms after power-up, when the array's bias line has
 
 | Block | Source | Function |
 |---|---|---|
-| iref | `blocks/iref.sch` | resistor-less self-cascode reference with start-up, 1 nA outputs, holds the array bias line low until it runs |
-| dzcomp | `blocks/dzcomp.sch` | two-stage comparator, 3:13 NMOS input pair for a PTAT offset of about 50 mV, Schmitt output |
+| iref | `blocks/iref.sch`, `layout/iref.tcl` | resistor-less self-cascode reference with start-up, about 1.3 nA, holds the array bias line low until it runs |
+| dzcomp | `blocks/dzcomp.sch`, `layout/dzcomp.tcl` | two-stage comparator, 3:13 NMOS input pair for a PTAT offset of about 50 mV, Schmitt output |
 | salatch | `blocks/salatch.sch` | StrongARM latch with ready output and a current-starved re-arm delay of about 20 us |
-| parray | `blocks/parray.sch` | 127 units of limiter and switch in binary groups, replica bias, gate drivers |
+| parray | `blocks/parray.sch` | 127 units of limiter and switch in binary groups, replica bias in the limiters' own width bin, gate drivers |
 | dldo_ctrl | `rtl/dldo_ctrl.sv` | kick, search, dither, integrator and test access in sky130_fd_sc_hd |
 | dldo | `sim/dldo.sp` | top netlist |
+
+The reference and the comparator are drawn in Magic (`make layout`). Their extractions, with wiring
+capacitance, replace the schematics in every closed-loop testbench. Each also has its own
+configuration of kind analog (`signoff/iref.toml`, `signoff/dzcomp.toml`) with DRC, LVS and one row
+on the block alone.
+
+| dzcomp | iref |
+|---|---|
+| ![dzcomp layout](doc/dzcomp.png) | ![iref layout](doc/iref.png) |
 
 The logic runs in two views. The closed-loop testbenches that judge regulation run it as Verilator
 code in `d_cosim` (`sim/dldo_ctrl_cosim.sp`), between kit cells that give the analog blocks their
 real loads and edges. The quiescent and efficiency testbenches run the synthesised netlist as kit
 transistors (`build/logic/dldo_ctrl.spice`), so the logic's own current is in every current figure.
+These two limit the time step to 200 ns, because the handshake between the logic and the latch
+settles in nanoseconds and longer steps can lose its order.
 
 ## Control
 
 The base code is held in half units (0 to 254) with three fraction bits. The array code is the base
-plus the dither bit, in half units, where the odd half unit is applied during the high phase of
-CLK32K only. The kick is added on top and the code saturates at 0 and 127.
+in half units, whose odd half unit is applied during the high phase of CLK32K only, plus one unit
+while the dither bit is set, plus the kick. It saturates at 0 and 127.
 
 | Part | Rule |
 |---|---|
-| kick | +32 while the low comparator is high, -32 while the high comparator is high |
-| search | a comparator going high fires the latch, whose ready edge moves the base by the step toward that side; while the comparator stays high the latch fires again after each re-arm delay |
-| step | 16 units at the first event after 16 quiet clock periods, halved when the side reverses, down to half a unit; a re-entry on the same side within the re-arm delay waits for the delay |
-| dither | with neither comparator high, the latch decides at each rising CLK32K edge and the dither bit is its decision |
-| integrator | each clock decision moves the base by one eighth of a half unit |
+| kick | +32 units while the low comparator is high, -32 while the high comparator is high |
+| latch | a rising comparator output fires the latch, and so does each re-arm delay (about 20 us) while a comparator stays high; a re-entry on the side of the last step within the re-arm delay waits for the delay; with neither comparator high the latch fires at each rising CLK32K edge |
+| search start | the first event after reset, or an event after 3 or more quiet clock periods, steps 16 units; an event 3 to 15 quiet periods after the last one steps 4 units; a high-side start that is not such a late start halves the base instead |
+| search | an event on the other side halves the step, down to half a unit, and ends the doubling; an event on the same side with the comparator high since the last step doubles the step, up to 32 units, or halves the base on the high side |
+| dither | with neither comparator high, the dither bit is the latch's decision at the clock edge (VOUT below VREF gives 1) |
+| integrator | each clock decision moves the base a quarter unit toward it during the first 16 quiet periods after an event, and a sixteenth of a unit after that |
 | reset | the array is off and the state is cleared while RESET_N is low; the latch fires once at reset release and at test-mode exit, so a comparator already high counts as an event |
 | test mode | TEST_MODE high stops the loop, TEST_CLK shifts TEST_DATA into the code register MSB first, the register drives the array and CMP_LO and CMP_HI are driven out |
+
+The plant is an integrator, so the sign of VOUT - VREF follows the integral of the current error. The
+search therefore steps only on comparator events, and learns the sign of the error when VOUT reaches
+a threshold. A step that leaves the comparator high doubles, so a large load is reached in a few
+re-arm delays, and the first reversal starts the halving. The quarter-unit integrator after a
+search removes a residual of a unit or two within a few clock periods, which the sixteenth-unit
+integrator of steady state cannot, and a late start with a 4-unit step catches what remains. The
+rules were chosen in the loop model (`model/`), which runs the very `rtl/dldo_ctrl.sv` against the
+measured figures of the blocks at each corner.
 
 ## Use
 
@@ -112,9 +133,16 @@ CLK32K only. The kick is added on top and the code saturates at 0 and 127.
 is the load before the step and `STEP` the load after it (`make typ LOAD=1u STEP=20u`); `STEP=0`
 holds the load and prints the steady-state figures.
 
-`make test` builds everything from source (xschem netlists, the Verilator library, the gate-level
-netlist), runs the unit tests of the measurement and netlist scripts, and runs `signoff run` on
-every configuration in `signoff/`. It is what CI runs, through `.ci/run`.
+`make corners` runs the load step at tt, slow_cold and fast_hot with `SAMPLES` fixed-seed mismatch
+samples each, and records what it printed, failures included, in `results/corners.md`.
+`make crossed` runs the block testbenches at crossings of the supply, temperature and process ranges
+(`corners/crossed.toml`) and records them in `results/crossed.txt`, summarised in
+`doc/crossed_corners.md`. `make layout` draws the comparator and the reference, renders their
+pictures and runs their extraction, DRC, LVS and analog configurations.
+
+`make test` builds everything from source (xschem netlists, layouts, the Verilator library, the
+gate-level netlist), runs the unit tests of the measurement and netlist scripts, and runs `signoff
+run` on every configuration in `signoff/`. It is what CI runs, through `.ci/run`.
 
 ## Sign-off
 
@@ -128,12 +156,14 @@ prints that list.
 ## Known limits
 
 The array cannot sink current, so a fall in load recovers at the rate the load discharges the
-1 nF capacitor. After power-up the array's unit current is within 2 % of its final value only 1.9 to 3.0 ms
-later (bias_settle), and heavy loads (40 and 70 uA) fire the low comparator until it has. The full list of open items,
-with figures, is `signoff/pending`, and the design failures met so far are in `doc/failures.md`.
+1 nF capacitor. After power-up the array's unit current is within 2 % of its final value only 1.9
+to 3.0 ms later (bias_settle testbench), so the load step, the heavy-load steady rows and the
+full-load ramp are taken after 3.2, 3.5 and 2.0 ms. The full list of open items, with figures, is
+`signoff/pending`, and the design failures met so far are in `doc/failures.md`.
 
 ## Tools
 
-ngspice 45 with d_cosim, xschem, Yosys with its built-in `read_slang`, Verilator, Python 3 with
-NumPy and pytest, and the sky130A PDK under `$PDK_ROOT`. `.ci/run` checks each and installs what is
+ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout (its Python module draws the layout
+pictures), Yosys with its built-in `read_slang`, Verilator, Python 3 with NumPy and pytest, and the
+sky130A PDK under `$PDK_ROOT`. `.ci/run` checks each and installs what is
 missing.
