@@ -103,6 +103,75 @@ simulation that shows them.
      - rows stable_40ua and stable_70ua (steady_40ua and steady_70ua testbenches)
      - yes, unmet
 
+   * - 13
+     - The event-driven search learns the sign of the current error only when VOUT reaches the
+       other threshold, so each halving costs a deadzone crossing. After the 1 to 20 uA step the
+       first cut recovered in 777 us at tt and 960 us at fast_hot, with late firings.
+     - blocker
+     - New rules, chosen in the loop model (``model/``) at each corner's block figures: the step
+       doubles while a comparator stays high, a start within 16 quiet periods steps 4 units, a
+       high start halves the base, and the integrator moves a quarter unit per period for 16
+       periods after an event.
+     - rows recovery and loadstep_quiet at every corner; loop model case table
+     - yes
+   * - 14
+     - The unit current followed the reference to a power of about 1.45 (0.75 to 1.26 uA
+       nominal), because the limiters and the replica sat in different width bins of the kit's
+       model.
+     - serious
+     - Limiters of three 1 um fingers, in the replica's bin. The unit now follows the reference one
+       to one: 934, 1086 and 807 nA at tt, slow_cold and fast_hot (array_dc, extracted reference).
+       The reference's own mismatch (about 10 %, 1 sigma) remains.
+     - array_dc unit current at each corner with 30 samples; pending item unit_current_spread
+     - yes, spread open
+   * - 15
+     - A slow droop after the step at tt, and heavy-load firings in the third millisecond.
+     - serious
+     - Traced with the code, decisions and array line saved: the bias line was still rising (0.287
+       to 0.295 V from 2.4 to 3.0 ms at tt), so the unit current kept falling faster than the
+       sixteenth-unit integrator follows. At 70 uA the code climbed from 25 to 62 units over 3 ms,
+       with 39 low firings. A slow drift into a threshold also restarted a 16-unit search. The
+       array's replica now settles twice as fast (1.9 to 3.0 ms to 2 %), rows that depend on the
+       unit current are taken after it, and the new rules start late searches with 4 units.
+     - rows stable_40ua, stable_70ua, loadstep_quiet; bias_settle testbench
+     - yes, settling open
+   * - 16
+     - Closed-loop runs keep the default tolerance, at which the latch testbench itself decides
+       wrongly below about 10 mV.
+     - serious
+     - None needed. In the traced tt load-step run (first-cut rules, default tolerance) the latch
+       took 110 decisions, and none had the wrong sign where VOUT was more than 3 mV from VREF at
+       the clock edge.
+     - the traced tt load-step run
+     - yes
+   * - 17
+     - A clean-clone CI of the first cut took 113 minutes, and the gate-level efficiency run at
+       fast_hot passed the 30-minute run limit with eight runs sharing the cores.
+     - blocker
+     - KLU in every configuration (the gate-level run at fast_hot fell from 30 to under 5 minutes),
+       one operating point per code in array_dc (65 s to 6 s a run), one steady testbench for all
+       loads, and no array in the reference's start-up testbench.
+     - the CI time in the closing note
+     - yes
+   * - 18
+     - With KLU and 1 us steps the gate-level efficiency run at fast_hot gave 1.9 %: the
+       comparator edge, the latch clock, ready and the base registers resolved within one step, and
+       the base jumped to 65 units with the high comparator firing.
+     - serious
+     - The gate-level testbenches limit the step to 200 ns (95.6 % at fast_hot, against 95.7 % with
+       the old solver).
+     - row efficiency_1ua at every corner
+     - yes
+   * - 19
+     - Drawn as twelve 8 um fingers, the reference's MPAIR gave 1.29 nA in the extraction against
+       0.98 nA on a schematic that described one 96 um finger, and the closed-loop testbenches
+       probed a reference device that the extraction renumbers.
+     - serious
+     - The schematic describes the twelve fingers (1.27 nA, so schematic and extraction agree), and
+       the testbenches read the reference current at the latch's bias diode.
+     - iref_start on schematic and extraction at tt; every closed-loop testbench prints iref_na
+     - yes
+
 The case of finding 12 was run at tt (schematic, nominal devices). The comparators fire in 2.2 us
 and release in 2.0 us at tt (2.2 and 2.4 us at slow_cold, dzcomp_delay testbench), so a 30 uA kick
 moves VOUT about 70 mV before it ends. At tt no low-high-low cycle was seen at 40 or 70 uA, but both

@@ -34,29 +34,35 @@ The twenty-fold sink mirror put about 3 pF on the reference's sink gate, which s
 from 241 us to 1229 us on the 1 ms ramp, and the start-up kick charged the timer in microseconds.
 It was taken out again, and the line is held low until the reference runs.
 
-**Open: the array bias settles in milliseconds.** Released from ground, the line rises on the
-replica's large-signal current (about 25 nA into 25 pF) and then approaches its final voltage with
-a time constant of C/gm, about 0.6 ms. With the limiters halved in area the unit current reaches
-2 % of its final value 2.4, 1.9 and 3.0 ms after a 1 us supply ramp (bias_settle at tt, slow_cold
-and fast_hot, extracted reference), against 4.7, 3.5 and 6.4 ms with the former array. The reference
-itself is within 2 % at 0.33, 0.23 and 0.39 ms. Any replica settles no faster than C nUT/I, 0.2 ms
-per time constant for 25 pF on 4 nA, so 2 % within 300 us of the reference's start needs about
-50 nA on the line for a few hundred microseconds. A follower was tried in a simulation of the
-array alone: the replica kept alone on bias_array (about 4 pF) and a five-transistor amplifier
-with a 0.3 uA tail copying it onto the limiter gates gave 2 % at 391 us at tt, but only while the
-amplifier stayed on. Its window could not be closed from inside the array, which sees neither the
-reference's start nor its settling: on a 1 us ramp the clamp lets go of bias_array within 3 us,
-at slow_cold the released line sits at only 0.14 V, and the quiescent and efficiency windows
-begin about 650 us after power-up, so a timer tracking the reference to 20 % cannot both cover the
-settling and end in time. A window from the reference's own start node is the likely fix.
+**Firings after the load step.** With the first cut's rules the search ended within about 100 us
+of the 1 to 20 uA step, but a 16-unit step could leave the base several units off inside the
+deadzone, each halving of the step waited for a deadzone crossing, and the integrator corrected a
+sixteenth of a unit per clock period. The sign-off run of the first cut gave 777 us of recovery at
+tt and 960 us at fast_hot, with 2 and 4 late firings. A trace at tt showed a second cause: the
+unit current was still falling as the array's bias line settled, and a slow drift into the low
+threshold after 16 quiet periods restarted a 16-unit search, which overshot to the high threshold.
+The rules were changed in the loop model and tried on transistors (d_cosim control, extracted
+comparators and reference, load step at 2 ms unless noted):
 
-**Open: firings after the load step.** With the step 2 ms after power-up, the search ends within
-about 100 us, but a 16-unit step can leave the base several units off inside the deadzone, and the
-integrator corrects a sixteenth of a unit per clock period. In the CI run of the sign-off, recovery
-takes 777 us at tt and 960 us at fast_hot, and the low comparator fires 2 and 4 times from 300 us
-after the step (slow_cold recovers at once and stays quiet). In a tt run with the first clamp
-inverter, one low firing was followed at once by two high firings, as the 30 uA kick, held for the
-comparator's release delay, carried VOUT across the deadzone.
+| Attempt | Rules and array | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| first cut | event-driven halving, sixteenth-unit integrator, old array | 777 us, 2 late | 0 us, 0 late | 960 us, 4 late |
+| second | doubling while a comparator stays high, hand-over after 3 quiet periods, quarter-unit integrator for 16 periods, old array | 0 us, 0 late | 0 us, 1 late | 167 us, 0 late |
+| third | as the second, with a 4-unit late start and a halving high start, flat-current array, step at 3.2 ms | 65 us, 0 late | 0 us, 0 late | 35 us, 0 late |
+
+The second attempt's late firing at slow_cold came from a search that hunted between the
+thresholds for 340 us with the 1.5 uA unit of the old array. The third attempt meets both rows at
+every corner on nominal devices.
+
+**Open: the array bias settles in milliseconds.** Released from ground, the limiter gate line
+approaches its final voltage with a time constant of C over the replica's transconductance. The
+replica in the limiters' width bin halves the settling, but the unit current is within 2 % only
+2.4, 1.9 and 3.0 ms after power-up at tt, slow_cold and fast_hot (bias_settle). A replica cannot
+settle faster than about C n UT over its current, 0.2 ms per time constant for 25 pF on 4 nA, so 2 %
+within 300 us needs about 50 nA on the line for a window that the array cannot time by itself. A
+five-transistor amplifier copying the replica onto the limiter gates reached 2 % at 391 us at tt,
+but only while it stayed on, and it was not kept. The load step, the heavy-load steady runs and the
+full-load ramp are taken after the line has settled.
 
 **Gate-level state lost to long time steps.** The gate-level efficiency run at fast_hot took 30
 minutes with ngspice's default solver and 3 minutes with KLU, but under KLU it gave 1.9 %: the base
@@ -66,6 +72,11 @@ several hundred nanoseconds, so their order was lost. The same run with reltol o
 With KLU and a 200 ns step limit the run gives 95.6 % (95.7 % with the old solver and default
 steps), so the two gate-level testbenches now limit the step to 200 ns and every configuration
 uses KLU.
+
+**Reference probe lost in the extraction.** Every closed-loop testbench printed the reference
+current from a named device inside iref. The extraction renumbers devices, so with the drawn
+reference all of them failed on that measure. They now read the current of the latch's bias
+diode, which the reference feeds through an output of the same size.
 
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
@@ -95,8 +106,11 @@ left the pair no drain voltage. The mirror is now 4/0.5 um with the same area.
 **Release at slow_cold.** Two regular thresholds stacked in the pull-down gave a 3.1 us release at
 slow_cold. An LVT pull-down brought it to 2.42 us.
 
-**Open: delay above 1.5 us.** Delay and release are 2.2 to 2.7 us over the corners, because the
-first stage slews about 0.5 V on about 5.7 fF with 1 to 3 nA of difference current at 19 mV/us.
+**Open: delay above 1.5 us.** Delay and release are 2.2 to 2.7 us over the corners on the
+schematic, because the first stage slews about 0.5 V on about 5.7 fF with 1 to 3 nA of difference
+current at 19 mV/us. The drawn comparator fires in 3.3 to 3.5 us (dzcomp_delay, extracted). A first
+layout with a dummy finger and long wiring on the first-stage node gave 7.1 us; the node now carries
+about 3.2 fF of wiring.
 
 ## Current reference and power array
 
@@ -115,8 +129,13 @@ the code, returns the channel charge, and the step now settles in 0.05 us.
 **Integration ringing.** Trapezoidal integration rang on the held VOUT and on diode currents, and an
 array_dc run reported a false non-monotonic step. The array testbenches use Gear integration.
 
-**Open: reference current.** The reference core draws about 8.7 nA against a budget of 6 nA.
-Narrower or longer stacks went back to the fold.
+**Open: reference current.** The reference core draws about 8.7 nA against a budget of 6 nA on
+the first schematic. Narrower or longer stacks went back to the fold.
+
+**Reference current rose in the drawing.** MPAIR was one 96 um finger in the schematic and is
+twelve 8 um fingers in the layout, matched to the 8 um diode. The kit's model gives the narrower
+fingers more current per micron, so the extraction gave 1.29 nA against 0.98 nA. The schematic now
+describes the twelve fingers (1.27 nA at tt), and schematic and extraction agree.
 
 **Unit current followed the reference to a power of 1.45.** The limiter was one 6 um finger and
 each replica device a 1 um finger, which fall in different width bins of the kit's model, so a unit
