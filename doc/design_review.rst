@@ -172,6 +172,65 @@ simulation that shows them.
      - iref_start on schematic and extraction at tt; every closed-loop testbench prints iref_na
      - yes
 
+   * - 20
+     - Fresh review of the changed rules. The kick, held for the release delay, moves VOUT 108 to
+       122 mV at slow_cold (147 mV with a 1.31 uA unit), more than the 94 mV deadzone, so a low
+       event can draw a high event that counts as a reversal. The reviewer's model showed 10 to 20
+       late firings after the 1 to 20 uA step at slow_cold.
+     - blocker
+     - Not changed. The transistor run at slow_cold shows the mechanism (a high firing 5 us after a
+       low one) but converges by 107 us with no late firing. The loop model at the drawn blocks'
+       figures shows late firings with the 1.31 uA unit of the worst slow_cold sample. A kick of 16
+       units, tried in the loop model, raised the undershoot at fast_hot to 352 mV and was dropped.
+       The load step is run with mismatch samples by ``make corners``.
+     - row loadstep_quiet; results of ``make corners``
+     - open
+   * - 21
+     - A high start halves the base whatever the load, so a fall from 100 to 90 uA at tt takes
+       the base to 54 units and VOUT to 0.72 V in the reviewer's model.
+     - serious
+     - Not changed yet. Taking at most 16 units at a high start was tried in the loop model
+       together with other changes and is left for the next rule revision.
+     - loop model step sweep
+     - open
+   * - 22
+     - A late start steps 4 units, more than the residual a search leaves; 0.1 to 20 uA hunted
+       between the thresholds until 560 us in the reviewer's model.
+     - serious
+     - Not changed. The loop model at the drawn figures recovers 0.1 to 20 uA within 79 us at every
+       corner with no late firing.
+     - loop model case 0.1 to 20 uA
+     - yes
+   * - 23
+     - Load steps beyond the kick's reach: 1 to 100 uA takes VOUT to 0 V for about 55 us, and a fall
+       from 100 to 1 uA at 1.8 V overshoots to 1.79 V.
+     - serious
+     - None in the rules. Recorded as a known limit of the macro (steps above about 40 uA).
+     - README known limits
+     - yes
+   * - 24
+     - At power-up with the low comparator high, the re-fire doubles the step and VOUT overshoots to
+       about 1.25 V at light load.
+     - minor
+     - None yet. The quiescent and efficiency testbenches measure the last four and eight clock
+       periods of their runs, after the loop has settled.
+     - rows iq and efficiency_1ua
+     - open
+   * - 25
+     - Test-mode exit keeps the search state of before the entry, so an exit with code 127 at
+       1 uA can hold VOUT at VIN for milliseconds.
+     - minor
+     - Clearing the search state at test-mode entry is left to the test-mode work, where the tester
+       procedure is simulated.
+     - make testmode (not built yet)
+     - no
+   * - 26
+     - The dither adds a whole unit for a whole clock period, 40 mV of swing with a 1.31 uA unit.
+     - minor
+     - None. The worst clock-period mean at 1 uA is within 40 mV at every corner with mismatch.
+     - rows mean_1ua and stable_1ua
+     - yes
+
 The case of finding 12 was run at tt (schematic, nominal devices). The comparators fire in 2.2 us
 and release in 2.0 us at tt (2.2 and 2.4 us at slow_cold, dzcomp_delay testbench), so a 30 uA kick
 moves VOUT about 70 mV before it ends. At tt no low-high-low cycle was seen at 40 or 70 uA, but both
