@@ -182,9 +182,10 @@ simulation that shows them.
        low one) but converges by 107 us with no late firing. The loop model at the drawn blocks'
        figures shows late firings with the 1.31 uA unit of the worst slow_cold sample. A kick of 16
        units, tried in the loop model, raised the undershoot at fast_hot to 352 mV and was dropped.
-       The load step is run with mismatch samples by ``make corners``.
+       ``make corners`` ran the load step with two mismatch samples at each corner: no late
+       firing, recovery within 126 us.
      - row loadstep_quiet; results of ``make corners``
-     - open
+     - open for larger units
    * - 21
      - A high start halves the base whatever the load, so a fall from 100 to 90 uA at tt takes
        the base to 54 units and VOUT to 0.72 V in the reviewer's model.
@@ -212,8 +213,9 @@ simulation that shows them.
      - At power-up with the low comparator high, the re-fire doubles the step and VOUT overshoots to
        about 1.25 V at light load.
      - minor
-     - None yet. The quiescent and efficiency testbenches measure the last four and eight clock
-       periods of their runs, after the loop has settled.
+     - None yet. At no load the overshoot stays, because the array cannot sink: a d_cosim run at
+       tt holds VOUT at 1.157 V with the high comparator firing, so the quiescent row would be taken
+       in that state. The efficiency testbench at 1 uA regulates.
      - rows iq and efficiency_1ua
      - open
    * - 25

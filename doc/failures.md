@@ -78,6 +78,14 @@ current from a named device inside iref. The extraction renumbers devices, so wi
 reference all of them failed on that measure. They now read the current of the latch's bias
 diode, which the reference feeds through an output of the same size.
 
+**Open: quiescent run does not finish.** With the drawn reference and comparator, the gate-level
+quiescent testbench at tt did not reach 30 us of its 800 us run in 200 s, while the 1 uA efficiency
+testbench at the same corner reaches 30 us in 56 s and the quiescent testbench with the schematic
+blocks in 85 s. Both rules were tried, so the control logic is not the cause. The cause has not been
+found. A d_cosim run at no load also shows that the power-up search leaves VOUT at 1.157 V with the
+high comparator firing, because the array cannot sink and nothing discharges the capacitor, so the
+quiescent row would be taken in that state. Both stand on the pending list.
+
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
 single add of the dither and clock phase, which gives 243 cells. The count is still over budget.
