@@ -86,6 +86,12 @@ found. A d_cosim run at no load also shows that the power-up search leaves VOUT 
 high comparator firing, because the array cannot sink and nothing discharges the capacitor, so the
 quiescent row would be taken in that state. Both stand on the pending list.
 
+**Open: base wraps on a large step near full scale.** The saturating adder clamps a rise only by
+the base bits of its sum, so a 32-unit step from above 95 units overflows bit 11 and wraps the base
+to a low value instead of holding it at 127 units. The first cut's adder has the same gap. A fix
+(clamp also when bit 11 is set) left the loop model's locked-step cases unchanged, but it came after
+the sign-off run of this revision and is not in the logic yet.
+
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
 single add of the dither and clock phase, which gives 243 cells. The count is still over budget.
