@@ -87,7 +87,7 @@ crossed: all
 	@! grep -q "^exit status" results/crossed.txt
 
 # Magic can end a script that failed with status 0, so the cell is checked
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "no layout written for $*"; tail -20 build/layout/$*.log; exit 1; }
