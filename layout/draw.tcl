@@ -110,3 +110,22 @@ proc fingers {device x0 w lengths gates nets} {
     rect $diffusion $x0 0 $x $w
     set ::strip_right $x
 }
+
+# li from a poly contact of gate to the contact of region
+proc gate_to_region {gate region {side b}} {
+    set y [lindex $::pad_y [expr {$side eq "t"}]]
+    set edge [expr {$side eq "t" ? $::strip_w : 0}]
+    set center [lindex $::gate $gate]
+    set x [lindex $::region $region]
+    rect li [expr {min($center, $x) - 0.085}] [expr {$y - 0.085}] [expr {max($center, $x) + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$x - 0.085}] $y [expr {$x + 0.085}] $edge
+}
+
+proc tap {kind x1 x2 y} {
+    lassign [dict get {p {psd psc} n {nsd nsc}} $kind] diffusion contact
+    rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
