@@ -55,6 +55,7 @@ module loop_bench;
   // figures of the run
   real  period_start[$], period_end[$], period_mean[$];
   real  firings[$];
+  real  decisions[$];
   real  area = 0.0, area_until = 0.0, last_edge = -1.0;
   real  lowest = 1e9, highest = -1e9;
 
@@ -109,6 +110,7 @@ module loop_bench;
   end
 
   always @(posedge model.below or posedge model.above) firings.push_back($realtime);
+  always @(posedge model.ready) decisions.push_back($realtime);
 
   // event log of the loop
   always @(model.code or model.below or model.above or posedge model.ready)
@@ -120,6 +122,12 @@ module loop_bench;
   function automatic int firings_between(input real start, input real stop);
     int count = 0;
     foreach (firings[i]) if (firings[i] >= start && firings[i] <= stop) count++;
+    return count;
+  endfunction
+
+  function automatic int decisions_between(input real start, input real stop);
+    int count = 0;
+    foreach (decisions[i]) if (decisions[i] >= start && decisions[i] <= stop) count++;
     return count;
   endfunction
 
@@ -158,6 +166,8 @@ module loop_bench;
     $display("mean_error_mv = %.4g", worst * 1e3);
     $display("deadzone_events = %0d", firings_between(period_start[steady_first], $realtime));
     $display("final_code = %0d", model.code);
+    $display("decisions_per_period = %.4g",
+             real'(decisions_between(period_start[steady_first], period_end[period_end.size() - 1])) / SteadyCount);
   endtask
 
   initial begin

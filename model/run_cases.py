@@ -33,11 +33,13 @@ FLAT_UNIT = {"tt": 0.90e-6, "slow_cold": 1.02e-6, "fast_hot": 0.85e-6}
 
 OFFSETS = [0.0, 6e-3, -6e-3]
 STEPS = [(1, 20), (1, 5), (1, 40), (1, 70), (0.1, 20), (20, 1), (40, 1), (70, 1)]
-STEADY = [0.3, 1, 10, 40, 70, 90]
+STEADY = [0, 0.3, 1, 10, 40, 70, 90]
 
 UNDERSHOOT_MV = 200.0
 RECOVERY_US = 500.0
 WINDOW_MV = 40.0
+# the linear search decides once a clock period; more in the steady window is a search that never ends
+DECISIONS_PER_PERIOD = 1.0
 
 
 def corner_set(name, threshold):
@@ -78,14 +80,14 @@ def run(binary, figures, kind, before, after, offset, sink, step_at):
         if equals:
             figures[name.strip()] = float(value)
     needed = ["undershoot_mv", "overshoot_mv", "recovery_us", "recovered", "late_deadzone_events",
-              "mean_error_mv", "deadzone_events"]
+              "mean_error_mv", "deadzone_events", "decisions_per_period"]
     if result.returncode != 0 or any(name not in figures for name in needed):
         raise RuntimeError(f"model run {kind} {before} to {after} uA did not complete:\n"
                            f"{result.stdout}{result.stderr}")
     return figures
 
 
-def misses(kind, figures):
+def misses(kind, before, figures):
     found = []
     if kind == "step" and figures["undershoot_mv"] > UNDERSHOOT_MV:
         found.append("undershoot")
@@ -95,20 +97,24 @@ def misses(kind, figures):
         found.append("late")
     if figures["deadzone_events"] > 0:
         found.append("steady")
-    if figures["mean_error_mv"] > WINDOW_MV:
+    # the array cannot sink, so at no load VOUT rests wherever the last step left it
+    if figures["mean_error_mv"] > WINDOW_MV and (kind == "step" or before > 0):
         found.append("mean")
+    if figures["decisions_per_period"] > DECISIONS_PER_PERIOD:
+        found.append("busy")
     return found
 
 
 def print_table(rows):
     print(f"{'case':<16}{'corner':<11}{'offset':>7}{'step':>6}{'under':>8}{'over':>8}{'recovery':>10}"
-          f"{'late':>6}{'steady':>8}{'mean':>7}  misses")
+          f"{'late':>6}{'steady':>8}{'mean':>7}{'dec':>6}  misses")
     for label, kind, corner, offset, step_at, figures, found in rows:
         under = f"{figures['undershoot_mv']:8.1f}" if kind == "step" else f"{'':>8}"
         over = f"{figures['overshoot_mv']:8.1f}" if kind == "step" else f"{'':>8}"
         print(f"{label:<16}{corner:<11}{offset * 1e3:>7.0f}{step_at * 1e6:6.0f}{under}{over}"
               f"{figures['recovery_us']:10.1f}{figures['late_deadzone_events']:6.0f}"
-              f"{figures['deadzone_events']:8.0f}{figures['mean_error_mv']:7.1f}  {' '.join(found)}")
+              f"{figures['deadzone_events']:8.0f}{figures['mean_error_mv']:7.1f}"
+              f"{figures['decisions_per_period']:6.2f}  {' '.join(found)}")
 
 
 def print_summary(rows):
@@ -116,17 +122,17 @@ def print_summary(rows):
     for label, kind, corner, offset, step_at, figures, found in rows:
         groups.setdefault((label, kind, corner), []).append((figures, found))
     print(f"{'case':<16}{'corner':<11}{'under':>8}{'over':>8}{'recovery':>10}{'late':>6}{'steady':>8}"
-          f"{'mean':>7}{'runs':>6}{'missed':>8}")
+          f"{'mean':>7}{'dec':>6}{'runs':>6}{'missed':>8}")
     for (label, kind, corner), results in groups.items():
         worst = {name: max(figures[name] for figures, _ in results)
                  for name in ("undershoot_mv", "overshoot_mv", "recovery_us", "late_deadzone_events",
-                              "deadzone_events", "mean_error_mv")}
+                              "deadzone_events", "mean_error_mv", "decisions_per_period")}
         under = f"{worst['undershoot_mv']:8.1f}" if kind == "step" else f"{'':>8}"
         over = f"{worst['overshoot_mv']:8.1f}" if kind == "step" else f"{'':>8}"
         missed = sum(1 for _, found in results if found)
         print(f"{label:<16}{corner:<11}{under}{over}{worst['recovery_us']:10.1f}"
               f"{worst['late_deadzone_events']:6.0f}{worst['deadzone_events']:8.0f}"
-              f"{worst['mean_error_mv']:7.1f}{len(results):6d}{missed:8d}")
+              f"{worst['mean_error_mv']:7.1f}{worst['decisions_per_period']:6.2f}{len(results):6d}{missed:8d}")
 
 
 def main(argv=None):
@@ -177,7 +183,7 @@ def main(argv=None):
                 print(f"{label}, {corner}, {offset * 1e3:.0f} mV, step at {step_at * 1e6:.0f} us: run failed: {error}")
                 failed_runs += 1
                 continue
-            found = misses(kind, figures)
+            found = misses(kind, before, figures)
             missed += bool(found)
             rows.append((label, kind, corner, offset, step_at, figures, found))
 

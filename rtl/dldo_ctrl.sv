@@ -59,10 +59,15 @@ module dldo_ctrl (
     if (request_clear) high_request <= 1'b0;
     else               high_request <= ~(recent & ~side_low);
 
-  // re-fire after the delay has reset, so that its next rising edge is clean
+  // Re-fire after the delay has reset, so that its next rising edge is clean. A comparator held at
+  // the end of the base's range asks for nothing a step could give: at no load the array cannot
+  // sink, the high comparator stays high, and the latch then rests instead of firing every re-arm.
+  logic at_end;
+  assign at_end = (cmp_hi & (base == 8'd0)) | (cmp_lo & (base >= BaseMax));
+
   always_ff @(negedge delay_out or posedge request_clear)
     if (request_clear) rearm_request <= 1'b0;
-    else               rearm_request <= comparator_any;
+    else               rearm_request <= comparator_any & ~at_end;
 
   // reset release and test-mode exit fire the latch once
   logic fresh_set;
@@ -129,7 +134,8 @@ module dldo_ctrl (
   always_comb begin
     if (event_step && halve)                      level_limited = {1'b0, level[10:1]};
     else if (!raise && level_next[11])            level_limited = 11'd0;
-    else if (raise && level_next[10:3] > BaseMax) level_limited = {BaseMax, 3'b111};
+    else if (raise && (level_next[11] || level_next[10:3] > BaseMax))
+                                                  level_limited = {BaseMax, 3'b111};
     else                                          level_limited = level_next[10:0];
   end
 

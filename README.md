@@ -123,7 +123,7 @@ while the dither bit is set, plus the kick. It saturates at 0 and 127.
 | Part | Rule |
 |---|---|
 | kick | +32 units while the low comparator is high, -32 while the high comparator is high |
-| latch | a rising comparator output fires the latch, and so does each re-arm delay (about 20 us) while a comparator stays high; a re-entry on the side of the last step within the re-arm delay waits for the delay; with neither comparator high the latch fires at each rising CLK32K edge |
+| latch | a rising comparator output fires the latch, and so does each re-arm delay (about 20 us) while a comparator stays high, unless the base is already at the end of its range on that side (zero for the high comparator, full scale for the low one); a re-entry on the side of the last step within the re-arm delay waits for the delay; with neither comparator high the latch fires at each rising CLK32K edge |
 | search start | the first event after reset, or an event after 3 or more quiet clock periods, steps 16 units; an event 3 to 15 quiet periods after the last one steps 4 units; a high-side start that is not such a late start halves the base instead |
 | search | an event on the other side halves the step, down to half a unit, and ends the doubling; an event on the same side with the comparator high since the last step doubles the step, up to 32 units, or halves the base on the high side |
 | dither | with neither comparator high, the dither bit is the latch's decision at the clock edge (VOUT below VREF gives 1) |
@@ -169,7 +169,8 @@ prints that list.
 ## Known limits
 
 The array cannot sink current, so a fall in load recovers at the rate the load discharges the
-1 nF capacitor. Load steps beyond the kick's reach (above about 40 uA) undershoot by more than
+1 nF capacitor. At no load the power-up search leaves VOUT above the high threshold, where the
+latch rests with the base at zero until a load pulls VOUT back into the deadzone. Load steps beyond the kick's reach (above about 40 uA) undershoot by more than
 200 mV, and a fall from a heavy load overshoots until the load has discharged the capacitor. After power-up the array's unit current is within 2 % of its final value only 1.9
 to 3.0 ms later (bias_settle testbench), so the load step, the heavy-load steady rows and the
 full-load ramp are taken after 3.2, 3.5 and 2.0 ms. The full list of open items, with figures, is

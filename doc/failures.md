@@ -78,19 +78,38 @@ current from a named device inside iref. The extraction renumbers devices, so wi
 reference all of them failed on that measure. They now read the current of the latch's bias
 diode, which the reference feeds through an output of the same size.
 
-**Open: quiescent run does not finish.** With the drawn reference and comparator, the gate-level
+**Quiescent run did not finish.** With the drawn reference and comparator, the gate-level
 quiescent testbench at tt did not reach 30 us of its 800 us run in 200 s, while the 1 uA efficiency
-testbench at the same corner reaches 30 us in 56 s and the quiescent testbench with the schematic
-blocks in 85 s. Both rules were tried, so the control logic is not the cause. The cause has not been
-found. A d_cosim run at no load also shows that the power-up search leaves VOUT at 1.157 V with the
-high comparator firing, because the array cannot sink and nothing discharges the capacitor, so the
-quiescent row would be taken in that state. Both stand on the pending list.
+testbench reaches it in 56 s. The difference was the 0 V source that metered the logic's supply
+between VIN and the logic's supply pin: with it the run to 30 us did not end in 5 minutes, and with
+the logic fed by a source of its own (same ramp, 2 Ohm) it took 74 s. The full 800 us run then
+took 8 minutes and gave 32.5 nA, of which the logic drew 2.1 nA.
 
-**Open: base wraps on a large step near full scale.** The saturating adder clamps a rise only by
-the base bits of its sum, so a 32-unit step from above 95 units overflows bit 11 and wraps the base
-to a low value instead of holding it at 127 units. The first cut's adder has the same gap. A fix
-(clamp also when bit 11 is set) left the loop model's locked-step cases unchanged, but it came after
-the sign-off run of this revision and is not in the logic yet.
+**Latch fired every re-arm at no load.** The array cannot sink, so at no load the power-up search
+leaves VOUT above the high threshold and the base at zero. The re-fire after each re-arm delay kept
+the latch deciding every 20 us, 1.4 to 1.5 decisions per clock period in the loop model's no-load
+case, with nothing left to step. A comparator held at the end of the base's range (high at zero,
+low at full scale) no longer asks for a re-fire, which gives no decisions in that case. The locked
+and other model cases are unchanged.
+
+**Base wrapped on a large step near full scale.** The saturating adder clamped a rise only by the
+base bits of its sum, so a 32-unit step from above 95 units overflowed bit 11 and wrapped the base to
+a low value instead of holding it at 127 units. A rise now clamps when bit 11 is set too. In the loop
+model this turned the 1 to 70 uA step at fast_hot with the smallest unit from 1000 us without
+recovery to 170 us, and the steady 90 uA case at fast_hot from a 885 mV mean error to 12 mV.
+
+**Open: flip-flops change state without a clock edge.** Traces of the gate-level quiescent run at tt
+(control registers, latch and handshake saved) show register bits that change between two time
+points while ready stays low, mostly in the first microseconds after reset release and when a
+comparator edge arrives. It happened with trapezoidal and Gear integration, with and without KLU,
+with chgtol of 1e-16, with trtol of 1, with 2 fF on every logic net, and with step limits of 200,
+50 and 10 ns (the fresh flag fell at reset release in the last run, so the latch never fired). The
+same gate netlist alone, with ideal sources and a 200 ns step limit, keeps the fresh flag through
+reset release and raises the latch clock. Each run
+still ends regulating or at rest, so the efficiency and quiescent figures come from runs that went
+through such events. The ready edge also rises in about 1.5 ns (10 to 90 %) into the clock pins of
+31 flip-flops from a 0.84/0.42 um inverter, at the end of the cell library's input transition
+range. Both stand on the pending list.
 
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
