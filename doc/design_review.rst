@@ -213,9 +213,9 @@ simulation that shows them.
      - At power-up with the low comparator high, the re-fire doubles the step and VOUT overshoots to
        about 1.25 V at light load.
      - minor
-     - None yet. At no load the overshoot stays, because the array cannot sink: a d_cosim run at
-       tt holds VOUT at 1.157 V with the high comparator firing, so the quiescent row would be taken
-       in that state. The efficiency testbench at 1 uA regulates.
+     - None for the overshoot, which stays at no load because the array cannot sink. The latch no
+       longer fires every re-arm delay in that state (finding 27), and the quiescent row is taken
+       in it. The efficiency testbench at 1 uA regulates.
      - rows iq and efficiency_1ua
      - open
    * - 25
@@ -231,6 +231,39 @@ simulation that shows them.
      - minor
      - None. The worst clock-period mean at 1 uA is within 40 mV at every corner with mismatch.
      - rows mean_1ua and stable_1ua
+     - yes
+   * - 27
+     - At no load the high comparator stays high with the base at zero, and the re-fire after each
+       re-arm delay kept the latch deciding 1.4 to 1.5 times a clock period with nothing to step.
+     - minor
+     - A comparator held at the end of the base's range on its own side asks for no re-fire.
+     - loop model no-load case (no decisions); row iq
+     - yes
+   * - 28
+     - Fresh review of the rule of finding 27. With both comparators high at once and the base at
+       an end, the rest condition would stop the latch although the other comparator asks for a
+       step. In the reviewer's model, with the high comparator held for 25 us after reset release
+       at 0 V and 30 uA, VOUT stayed at 0 V for 2 ms.
+     - serious
+     - The latch rests only while one comparator alone is high at its end. The loop model's case
+       table is unchanged by it.
+     - reviewer's model; loop model case table
+     - yes
+   * - 29
+     - Fresh review of the rule of finding 27, outside the change. With 1.3 uA units and thresholds
+       60 mV or more from 1.0 V, a 1 to 20 uA step ends in a lasting cycle between the comparators in
+       the reviewer's model, because the kick held for the release delay crosses the deadzone.
+     - serious
+     - The same mechanism as finding 20, and open with it.
+     - loop model, slow_cold with the largest sample unit
+     - open
+   * - 30
+     - The rise path of the saturating adder clamped only on the base bits of its sum, so a 32-unit
+       step from above 95 units wrapped the base to a low value.
+     - serious
+     - A rise clamps when the sum's carry bit is set too. An exhaustive check of all 73,440 input
+       combinations of the adder found no other change.
+     - loop model, 1 to 70 uA and steady 90 uA at fast_hot with the smallest sample unit
      - yes
 
 The case of finding 12 was run at tt (schematic, nominal devices). The comparators fire in 2.2 us

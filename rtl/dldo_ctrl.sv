@@ -63,7 +63,7 @@ module dldo_ctrl (
   // the end of the base's range asks for nothing a step could give: at no load the array cannot
   // sink, the high comparator stays high, and the latch then rests instead of firing every re-arm.
   logic at_end;
-  assign at_end = (cmp_hi & (base == 8'd0)) | (cmp_lo & (base >= BaseMax));
+  assign at_end = (cmp_hi & ~cmp_lo & (base == 8'd0)) | (cmp_lo & ~cmp_hi & (base >= BaseMax));
 
   always_ff @(negedge delay_out or posedge request_clear)
     if (request_clear) rearm_request <= 1'b0;

@@ -88,8 +88,9 @@ took 8 minutes and gave 32.5 nA, of which the logic drew 2.1 nA.
 **Latch fired every re-arm at no load.** The array cannot sink, so at no load the power-up search
 leaves VOUT above the high threshold and the base at zero. The re-fire after each re-arm delay kept
 the latch deciding every 20 us, 1.4 to 1.5 decisions per clock period in the loop model's no-load
-case, with nothing left to step. A comparator held at the end of the base's range (high at zero,
-low at full scale) no longer asks for a re-fire, which gives no decisions in that case. The locked
+case, with nothing left to step. A comparator held alone at the end of the base's range (high at
+zero, low at full scale) no longer asks for a re-fire, which gives no decisions in that case. A first
+version rested whenever either comparator was at its end, which would stop the latch with both high. The locked
 and other model cases are unchanged.
 
 **Base wrapped on a large step near full scale.** The saturating adder clamped a rise only by the
@@ -113,7 +114,9 @@ range. Both stand on the pending list.
 
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
-single add of the dither and clock phase, which gives 243 cells. The count is still over budget.
+single add of the dither and clock phase, which gives 243 cells. The rules of the corners work
+brought it to 290, and the rest at the end of the range and the rise clamp to 303. The count is
+still over budget.
 
 ## Deadzone comparator
 
