@@ -22,7 +22,7 @@ JOBS ?= 4
 CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
 BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel clean
+.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic clean
 
 all: netlists cosim gates layouts
 
@@ -102,6 +102,10 @@ layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/xschem/%.spice) $(DRAWN:%=
 	for cell in $(DRAWN); do \
 	  echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || status=1; \
 	done; exit $$status
+
+# control logic testbenches in Icarus
+logic:
+	$(PYTHON) tools/logic.py
 
 # loop model around the control logic at the drawn blocks' figures
 loopmodel:

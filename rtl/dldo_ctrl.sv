@@ -69,6 +69,20 @@ module dldo_ctrl (
     if (request_clear) rearm_request <= 1'b0;
     else               rearm_request <= comparator_any & ~at_end;
 
+  // A rest at full scale ends that search, whose step has shrunk on the way up, so that a fall in
+  // load from beyond full scale starts a fresh search and halves the base. Set as the re-fire is
+  // withheld and cleared by the next ready, as two toggles.
+  logic rest_set, rest_clear, rested;
+  assign rested = rest_set ^ rest_clear;
+
+  always_ff @(negedge delay_out or negedge reset_n)
+    if (!reset_n)             rest_set <= 1'b0;
+    else if (cmp_lo & at_end) rest_set <= ~rest_clear;
+
+  always_ff @(posedge ready or negedge reset_n)
+    if (!reset_n) rest_clear <= 1'b0;
+    else          rest_clear <= rest_set;
+
   // reset release and test-mode exit fire the latch once
   logic fresh_set;
   assign fresh_set = ~reset_n | test_mode;
@@ -103,8 +117,8 @@ module dldo_ctrl (
   logic       search_start, late_start, reverse, halve;
 
   assign base_start   = fresh ? {test_code, 1'b0} : base;
-  assign search_start = ~searched | (quiet >= HandOver);
-  assign late_start   = searched & (quiet < FastRun);
+  assign search_start = ~searched | rested | (quiet >= HandOver);
+  assign late_start   = searched & ~rested & (quiet < FastRun);
   assign reverse      = cmp_lo != side_low;
   assign halve        = cmp_hi & ((search_start & ~late_start) | (held & ~narrowing & ~search_start));
 

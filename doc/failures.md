@@ -99,6 +99,15 @@ a low value instead of holding it at 127 units. A rise now clamps when bit 11 is
 model this turned the 1 to 70 uA step at fast_hot with the smallest unit from 1000 us without
 recovery to 170 us, and the steady 90 uA case at fast_hot from a 885 mV mean error to 12 mV.
 
+**Slow fall from beyond full scale.** The logic testbench's case of 130 uA at a 0.93 uA unit,
+then 20 uA, took longer than 2 ms to settle with VOUT at VIN. The base had climbed to full scale
+with a step shrunk to one unit, the latch rested there, and the quiet-period counter does not advance
+during a rest, so the fall continued the old search one unit per re-arm delay. A rest at full scale
+now ends that search, and the first event after it starts a fresh one, which halves the base on a
+high event. The case settles in about 130 us. The same for a rest at zero made the 0.1 to 20 uA step
+at tt recover in 537 us with two late firings in the loop model (48 us before), so the rule is kept
+to full scale.
+
 **Open: flip-flops change state without a clock edge.** Traces of the gate-level quiescent run at tt
 (control registers, latch and handshake saved) show register bits that change between two time
 points while ready stays low, mostly in the first microseconds after reset release and when a
@@ -115,7 +124,7 @@ range. Both stand on the pending list.
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
 single add of the dither and clock phase, which gives 243 cells. The rules of the corners work
-brought it to 290, and the rest at the end of the range and the rise clamp to 303. The count is
+brought it to 290, and the rests at the ends of the range and the rise clamp to 309. The count is
 still over budget.
 
 ## Deadzone comparator
