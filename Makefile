@@ -7,7 +7,7 @@ TIMING_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_
 CELLS := iref dzcomp salatch parray
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/dldo_ctrl_cosim.so
-GATES := build/logic/dldo_ctrl.spice
+GATES := build/logic/dldo_ctrl_gates.spice
 CONTROL_PORTS := clk32k reset_n test_mode test_clk test_data cmp_lo cmp_hi decision ready delay_out \
   code6 code5 code4 code3 code2 code1 code0 clk_sa delay_in cmp_lo_pin cmp_hi_pin
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,7 +22,7 @@ JOBS ?= 4
 CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
 BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic clean
+.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic testmode clean
 
 all: netlists cosim gates layouts
 
@@ -51,7 +51,7 @@ build/logic/dldo_ctrl.v: rtl/dldo_ctrl.sv scripts/synth.ys
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s scripts/synth.ys
 
 $(GATES): build/logic/dldo_ctrl.v tools/gate_spice.py
-	$(PYTHON) tools/gate_spice.py $< $(CELL_LIBRARY) --top dldo_ctrl --ports "$(CONTROL_PORTS)" -o $@
+	$(PYTHON) tools/gate_spice.py $< $(CELL_LIBRARY) --top dldo_ctrl --name dldo_ctrl_gates --ports "$(CONTROL_PORTS)" -o $@
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -72,7 +72,7 @@ typ: all
 
 corners: all
 	@mkdir -p results
-	$(PYTHON) tools/corners.py --samples $(SAMPLES) --jobs $(JOBS) --out results/corners.md
+	$(PYTHON) tools/record.py --samples $(SAMPLES) --jobs $(JOBS) --out results/corners.md
 
 # block testbenches at crossings of the supply, temperature and process ranges, outside sign-off
 crossed: all
@@ -102,6 +102,13 @@ layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/xschem/%.spice) $(DRAWN:%=
 	for cell in $(DRAWN); do \
 	  echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || status=1; \
 	done; exit $$status
+
+# tester procedure on transistors at tt: codes shifted in, array current, comparator pins, loop resumed
+testmode: all
+	@mkdir -p results
+	$(PYTHON) tools/testmode_pattern.py -o tests/cases/testmode_pattern.txt
+	$(PYTHON) tools/record.py --bench testmode --corners tt --samples 0 --jobs 1 --target "make testmode" \
+	  --title "Tester procedure" --about "with the load at 1 uA" --out results/testmode.md
 
 # control logic testbenches in Icarus
 logic:

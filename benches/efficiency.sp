@@ -1,23 +1,24 @@
-current efficiency at 1 uA, gate-level logic
+current efficiency at 1 uA, gate-level logic metered apart
 .param load_before=1u load_after=1u step_at=1 load_edge=100n reset_at=40u
 .include $ROOT/sim/dldo.sp
-.include $ROOT/build/logic/dldo_ctrl.spice
+.include $ROOT/sim/dldo_ctrl_cosim.sp
+.model dldo_logic d_cosim simulation="$ROOT/build/cosim/dldo_ctrl_cosim.so"
+.include $ROOT/build/logic/dldo_ctrl_gates.spice
 .include $ROOT/benches/closed_loop.sp
-
-xdut vin 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_lo_pin cmp_hi_pin dldo
+.include $ROOT/benches/metered_logic.sp
 
 .control
 set num_threads=1
-save vout vin clk32k xdut.xcore.below xdut.xcore.above vsupply#branch vload_sense#branch demand @m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
-* the gate-level handshake settles in nanoseconds, and longer steps let it land in a wrong state
+save vout vin clk32k xdut.below xdut.above vsupply#branch vlogic#branch vload_sense#branch demand @m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
+* the gate-level logic's handshake settles in nanoseconds
 tran 1u 1000u 0 200n uic
-let iref_current = abs(@m.xdut.xcore.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
+let iref_current = abs(@m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
 meas tran iref_a avg iref_current from=900u to=1000u
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"
-let cmp_lo = v(xdut.xcore.below)
-let cmp_hi = v(xdut.xcore.above)
-let i_supply = -i(vsupply)
+let cmp_lo = v(xdut.below)
+let cmp_hi = v(xdut.above)
+let i_supply = -i(vsupply) - i(vlogic)
 let i_load = i(vload_sense)
 let load_demand = v(demand)
 set wr_singlescale

@@ -1,19 +1,16 @@
-quiescent current, gate-level logic
+quiescent current, gate-level logic metered apart
 .param load_before=0 load_after=0 step_at=1 load_edge=100n reset_at=40u
 .include $ROOT/sim/dldo.sp
-.include $ROOT/build/logic/dldo_ctrl.spice
+.include $ROOT/sim/dldo_ctrl_cosim.sp
+.model dldo_logic d_cosim simulation="$ROOT/build/cosim/dldo_ctrl_cosim.so"
+.include $ROOT/build/logic/dldo_ctrl_gates.spice
 .include $ROOT/benches/closed_loop.sp
-
-* The logic's supply is metered by a source of its own with the same ramp and source resistance.
-* A 0 V meter between VIN and the logic's supply pin slows the solver several times over.
-vlogic logic_source 0 pwl 0 0 20u {vdd}
-rlogic logic_source vin_logic 2
-xdut vin vin_logic 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_lo_pin cmp_hi_pin dldo_core
+.include $ROOT/benches/metered_logic.sp
 
 .control
 set num_threads=1
 save vout vin clk32k xdut.below xdut.above vsupply#branch vload_sense#branch vlogic#branch demand @m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
-* the gate-level handshake settles in nanoseconds, and longer steps let it land in a wrong state
+* the gate-level logic's handshake settles in nanoseconds
 tran 1u 800u 0 200n uic
 let iref_current = abs(@m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
 meas tran iref_a avg iref_current from=720u to=800u

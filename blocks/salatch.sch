@@ -486,10 +486,10 @@ C {devices/lab_pin.sym} 240 1050 2 0 {name=l108 lab=decision}
 C {devices/lab_pin.sym} 240 1110 2 0 {name=l109 lab=vss}
 C {devices/lab_pin.sym} 240 1080 2 0 {name=l110 lab=vss}
 T {ready margin delay} -40 1300 0 0 0.4 0.4 {}
-T {long channels hold ready back until decision has settled} 920 1340 0 0 0.25 0.25 {}
+T {long channels hold ready back until decision and the next state of the logic have settled} 920 1340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1380 0 0 {name=Mlate1p
 W=0.42
-L=1
+L=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 20 1350 2 0 {name=l113 lab=vin}
 C {devices/lab_pin.sym} 20 1380 2 0 {name=l114 lab=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1380 0 0 {name=Mlate1n
 W=0.42
-L=2
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -525,7 +525,7 @@ C {devices/lab_pin.sym} 240 1410 2 0 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 240 1380 2 0 {name=l118 lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 1380 0 0 {name=Mlate2p
 W=0.42
-L=1
+L=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -543,7 +543,7 @@ C {devices/lab_pin.sym} 460 1350 2 0 {name=l121 lab=vin}
 C {devices/lab_pin.sym} 460 1380 2 0 {name=l122 lab=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1380 0 0 {name=Mlate2n
 W=0.42
-L=2
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

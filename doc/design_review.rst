@@ -265,6 +265,38 @@ simulation that shows them.
        combinations of the adder found no other change.
      - loop model, 1 to 70 uA and steady 90 uA at fast_hot with the smallest sample unit
      - yes
+   * - 31
+     - A fall from beyond full scale continued the old search, whose step had shrunk to one unit on
+       the way up, because the quiet-period counter does not advance while the latch rests. From
+       130 to 20 uA at a 0.93 uA unit VOUT stayed at VIN for more than 2 ms in the logic testbench.
+     - serious
+     - A rest at full scale ends the search, and the first event after it starts a fresh one.
+     - logic testbench, 130 uA then 20 uA
+     - yes
+   * - 32
+     - Fresh review of the rule of finding 31. A search that only touches full scale on its way up
+       also rests, and the first high event then halved the base. A 1 to 95 uA step at a 0.8 uA
+       unit fell back to 0.43 V in 4 of 8 clock phases in the reviewer's model.
+     - serious
+     - A start after a rest takes the first step of a search without halving, and doubles while the
+       comparator stays high.
+     - reviewer's model; logic testbench; loop model case table unchanged
+     - yes
+   * - 33
+     - Fresh review of the rule of finding 31. A clock tick between the low comparator's release and
+       the high comparator's firing cleared the rest, and the fall took 1034 us again.
+     - minor
+     - Only an event clears the rest.
+     - reviewer's model
+     - yes
+   * - 34
+     - Fresh review of the rule of finding 31. The rest is set on delay_out and read by registers
+       clocked by ready, with no synchroniser.
+     - minor
+     - None. It is set only as the re-fire is withheld, when no ready can follow until a comparator
+       changes, and a late capture changes the step size alone, since the base saturates.
+     - none
+     - no
 
 The case of finding 12 was run at tt (schematic, nominal devices). The comparators fire in 2.2 us
 and release in 2.0 us at tt (2.2 and 2.4 us at slow_cold, dzcomp_delay testbench), so a 30 uA kick

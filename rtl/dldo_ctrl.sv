@@ -69,9 +69,10 @@ module dldo_ctrl (
     if (request_clear) rearm_request <= 1'b0;
     else               rearm_request <= comparator_any & ~at_end;
 
-  // A rest at full scale ends that search, whose step has shrunk on the way up, so that a fall in
-  // load from beyond full scale starts a fresh search and halves the base. Set as the re-fire is
-  // withheld and cleared by the next ready, as two toggles.
+  // A rest at full scale ends that search, whose step may have shrunk on the way up, so that a
+  // fall in load from beyond full scale starts a fresh search with a whole step. Set as the re-fire
+  // is withheld and cleared by the next event, as two toggles. Set on delay_out and read by the
+  // registers on ready, it can only change while no event is pending.
   logic rest_set, rest_clear, rested;
   assign rested = rest_set ^ rest_clear;
 
@@ -80,8 +81,8 @@ module dldo_ctrl (
     else if (cmp_lo & at_end) rest_set <= ~rest_clear;
 
   always_ff @(posedge ready or negedge reset_n)
-    if (!reset_n) rest_clear <= 1'b0;
-    else          rest_clear <= rest_set;
+    if (!reset_n)            rest_clear <= 1'b0;
+    else if (comparator_any) rest_clear <= rest_set;
 
   // reset release and test-mode exit fire the latch once
   logic fresh_set;
@@ -120,7 +121,7 @@ module dldo_ctrl (
   assign search_start = ~searched | rested | (quiet >= HandOver);
   assign late_start   = searched & ~rested & (quiet < FastRun);
   assign reverse      = cmp_lo != side_low;
-  assign halve        = cmp_hi & ((search_start & ~late_start) | (held & ~narrowing & ~search_start));
+  assign halve        = cmp_hi & ((search_start & ~late_start & ~rested) | (held & ~narrowing & ~search_start));
 
   always_comb begin
     if (search_start)

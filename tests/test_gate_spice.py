@@ -29,6 +29,12 @@ def test_known_netlist():
     assert lines[-1] == ".ends pulse_keeper"
 
 
+def test_subcircuit_takes_another_name():
+    lines = gate_spice.to_spice(read("gates.v"), read("cells.spice"), "pulse_keeper", PORTS, "keeper_gates").splitlines()
+    assert lines[0] == ".subckt keeper_gates vin vss clk reset_n a y q"
+    assert lines[-1] == ".ends keeper_gates"
+
+
 def test_connection_order_in_verilog_does_not_matter():
     swapped = read("gates.v").replace("    .A(a),\n    .B(clk),", "    .B(clk),\n    .A(a),")
     assert swapped != read("gates.v")

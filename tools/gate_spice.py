@@ -102,10 +102,10 @@ def parse_module(text, top):
     return ports, instances
 
 
-def to_spice(verilog_text, library_text, top, port_order):
+def to_spice(verilog_text, library_text, top, port_order, subckt=None):
     cells = read_cell_pins(library_text)
     ports, instances = parse_module(verilog_text, top)
-    out = [f".subckt {top} vin vss " + " ".join(port_order)]
+    out = [f".subckt {subckt or top} vin vss " + " ".join(port_order)]
     for cell, name, pins in instances:
         if cell not in cells:
             raise NetlistError(f"{name}: cell {cell} is not in the library")
@@ -123,7 +123,7 @@ def to_spice(verilog_text, library_text, top, port_order):
         if unknown:
             raise NetlistError(f"{name}: {cell} has no pin {sorted(unknown)[0]}")
         out.append(f"x{spice_net(name)} " + " ".join(nets) + f" {cell}")
-    out.append(f".ends {top}")
+    out.append(f".ends {subckt or top}")
     used = {n for line in out[1:-1] for n in line.split()[1:-1]}
     missing = [p for p in port_order if p not in used]
     if missing:
@@ -137,6 +137,7 @@ def main(argv=None):
     parser.add_argument("library")
     parser.add_argument("--top", required=True)
     parser.add_argument("--ports", required=True, help="port order after vin vss, space separated")
+    parser.add_argument("--name", help="subcircuit name, the top module's by default")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
@@ -144,7 +145,7 @@ def main(argv=None):
             verilog = handle.read()
         with open(args.library) as handle:
             library = handle.read()
-        spice = to_spice(verilog, library, args.top, args.ports.split())
+        spice = to_spice(verilog, library, args.top, args.ports.split(), args.name)
     except (OSError, NetlistError) as error:
         print(f"gate_spice: {error}", file=sys.stderr)
         return 1

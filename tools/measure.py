@@ -189,6 +189,37 @@ def efficiency(waves):
     return {"efficiency_pct": 100.0 * load / supply, "supply_na": supply * 1e9}
 
 
+def testmode(waves):
+    """Array current and comparator pins of each code shifted in, and the loop's return after exit."""
+    import testmode_pattern as pattern
+
+    time = waves["time"]
+    vin = float(np.max(column(waves, "vin")))
+    code_signal = sum((column(waves, f"code{bit}") > vin / 2) * (1 << bit) for bit in range(7)).astype(float)
+    figures = {}
+    for index, code in enumerate(pattern.CODES):
+        times = pattern.slot_times(index)
+        shifted = int(round(float(np.interp(times["force"], time, code_signal))))
+        if shifted != code:
+            raise MeasureError(f"code {shifted} on the array where {code} was shifted in")
+        start, end = times["current"]
+        current = average(time, column(waves, "i_force"), start, end) + average(time, column(waves, "i_load"), start, end)
+        figures[f"array_ua_{code}"] = current * 1e6
+        figures[f"cmp_pins_at_1v0_{code}"] = int(np.interp(end, time, column(waves, "cmp_lo_pin")) > vin / 2) + \
+            int(np.interp(end, time, column(waves, "cmp_hi_pin")) > vin / 2)
+        figures[f"cmp_lo_at_0v9_{code}"] = int(np.interp(times["low_read"], time, column(waves, "cmp_lo_pin")) > vin / 2)
+        figures[f"cmp_hi_at_1v1_{code}"] = int(np.interp(times["high_read"], time, column(waves, "cmp_hi_pin")) > vin / 2)
+    exit_time = pattern.EXIT
+    figures["code_after_exit"] = int(round(float(np.interp(exit_time + 2e-6, time, code_signal))))
+    edges = clock_edges(waves)
+    means = period_means(time, column(waves, "vout"), edges[edges >= exit_time])
+    late = [b for a, b, m in means if abs(m - VOUT_TARGET) * 1e3 > WINDOW_MV]
+    if not means or (late and late[-1] >= means[-1][1]):
+        raise MeasureError("the loop did not return within the window after test-mode exit")
+    figures["resume_us"] = (late[-1] - exit_time) * 1e6 if late else 0.0
+    return figures
+
+
 def dropout(waves):
     """Load current at the first moment VOUT falls below the full-load limit while the load ramps up."""
     time = waves["time"]
@@ -210,6 +241,7 @@ BENCHES = {
     "startup": startup,
     "quiescent": quiescent,
     "efficiency": efficiency,
+    "testmode": testmode,
 }
 
 

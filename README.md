@@ -109,10 +109,11 @@ on the block alone.
 
 The logic runs in two views. The closed-loop testbenches that judge regulation run it as Verilator
 code in `d_cosim` (`sim/dldo_ctrl_cosim.sp`), between kit cells that give the analog blocks their
-real loads and edges. The quiescent and efficiency testbenches run the synthesised netlist as kit
-transistors (`build/logic/dldo_ctrl.spice`), so the logic's own current is in every current figure.
-These two limit the time step to 200 ns, because the handshake between the logic and the latch
-settles in nanoseconds and longer steps can lose its order.
+real loads and edges. In the quiescent and efficiency testbenches the synthesised netlist as kit
+transistors (`build/logic/dldo_ctrl_gates.spice`) follows the same inputs on a metered supply of its
+own (`benches/metered_logic.sp`), so the logic's own current is in every current figure, while the
+loop runs on the logic in d_cosim. In ngspice the gate-level netlist loses its state in the closed
+loop (`doc/failures.md`), so it cannot be left to run the loop.
 
 ## Control
 

@@ -108,18 +108,21 @@ high event. The case settles in about 130 us. The same for a rest at zero made t
 at tt recover in 537 us with two late firings in the loop model (48 us before), so the rule is kept
 to full scale.
 
-**Open: flip-flops change state without a clock edge.** Traces of the gate-level quiescent run at tt
-(control registers, latch and handshake saved) show register bits that change between two time
-points while ready stays low, mostly in the first microseconds after reset release and when a
-comparator edge arrives. It happened with trapezoidal and Gear integration, with and without KLU,
-with chgtol of 1e-16, with trtol of 1, with 2 fF on every logic net, and with step limits of 200,
-50 and 10 ns (the fresh flag fell at reset release in the last run, so the latch never fired). The
-same gate netlist alone, with ideal sources and a 200 ns step limit, keeps the fresh flag through
-reset release and raises the latch clock. Each run
-still ends regulating or at rest, so the efficiency and quiescent figures come from runs that went
-through such events. The ready edge also rises in about 1.5 ns (10 to 90 %) into the clock pins of
-31 flip-flops from a 0.84/0.42 um inverter, at the end of the cell library's input transition
-range. Both stand on the pending list.
+**Gate-level control lost its state in the closed loop.** Traces of the gate-level quiescent run at
+tt (control registers, latch and handshake saved) show register bits that change between two time
+points while ready stays low, mostly in the first microseconds after reset release and when the
+re-arm delay trips. It happened with trapezoidal and Gear integration, with and without KLU, with
+chgtol of 1e-16 and 1e-18, with trtol of 1, with 2 fF on every logic net, and with step limits of
+200, 50 and 10 ns. The same gate netlist alone, with ideal sources and a 200 ns step limit, keeps
+the fresh flag through reset release and raises the latch clock. In the clean-clone CI run of
+4178305 the efficiency runs at tt and slow_cold ended with VOUT at VIN and the quiescent run with
+VOUT at VIN, so their figures (90.9, 96.0 and 92.0 %, 37.2 nA) were not those of a regulating loop.
+The loop of both current testbenches now runs on the logic in d_cosim, fed apart from the meters,
+and the gate-level netlist follows the same inputs on the metered logic supply, so the logic's own
+current is still that of its transistors. The ready edge also rises in about 1.5 ns (10 to 90 %)
+into the clock pins of 31 flip-flops from a 0.84/0.42 um inverter, at the end of the cell
+library's input transition range. The gate-level behaviour in the loop stays open on the pending
+list.
 
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
