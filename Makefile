@@ -22,7 +22,7 @@ JOBS ?= 4
 CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
 BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic clean
+.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic flow clean
 
 all: netlists cosim gates layouts
 
@@ -106,6 +106,10 @@ layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/xschem/%.spice) $(DRAWN:%=
 # control logic testbenches in Icarus
 logic:
 	$(PYTHON) tools/logic.py
+
+# stock OpenROAD flow of the control logic at the slow and fast corners
+flow: gates
+	$(PYTHON) tools/flow.py
 
 # loop model around the control logic at the drawn blocks' figures
 loopmodel:
