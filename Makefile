@@ -108,7 +108,7 @@ testmode: all
 	@mkdir -p results
 	$(PYTHON) tools/testmode_pattern.py -o tests/cases/testmode_pattern.txt
 	$(PYTHON) tools/record.py --bench testmode --corners tt --samples 0 --jobs 1 --target "make testmode" \
-	  --title "Tester procedure" --about "with the load at 1 uA" --out results/testmode.md
+	  --title "Tester procedure" --about "with the load at 20 uA" --out results/testmode.md
 
 # control logic testbenches in Icarus
 logic:

@@ -10,10 +10,9 @@ current efficiency at 1 uA, gate-level logic metered apart
 .control
 set num_threads=1
 save vout vin clk32k xdut.below xdut.above vsupply#branch vlogic#branch vload_sense#branch demand @m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
-* the gate-level logic's handshake settles in nanoseconds
-tran 1u 1000u 0 200n uic
+tran 1u 600u uic
 let iref_current = abs(@m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
-meas tran iref_a avg iref_current from=900u to=1000u
+meas tran iref_a avg iref_current from=500u to=600u
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"
 let cmp_lo = v(xdut.below)

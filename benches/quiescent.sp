@@ -10,10 +10,9 @@ quiescent current, gate-level logic metered apart
 .control
 set num_threads=1
 save vout vin clk32k xdut.below xdut.above vsupply#branch vload_sense#branch vlogic#branch demand @m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id]
-* the gate-level logic's handshake settles in nanoseconds
-tran 1u 800u 0 200n uic
+tran 1u 500u uic
 let iref_current = abs(@m.xdut.xlatch.xmbias.msky130_fd_pr__nfet_01v8[id])
-meas tran iref_a avg iref_current from=720u to=800u
+meas tran iref_a avg iref_current from=420u to=500u
 let iref_na = iref_a * 1e9
 echo "iref_na = $&iref_na"
 let i_logic = -i(vlogic)

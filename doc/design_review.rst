@@ -297,6 +297,15 @@ simulation that shows them.
        changes, and a late capture changes the step size alone, since the base saturates.
      - none
      - no
+   * - 35
+     - The latch returned ready 1.5 ns after a changed decision, while the adder into the base
+       registers takes about 19 ns at the slow library corner, so ready clocked the base before its
+       data settled (setup slack -17.96 ns in the stock flow).
+     - blocker
+     - The latch's margin delay holds ready 23 ns or more behind a changed decision. A comparator
+       event that leaves the decision unchanged still returns ready one resolve after the clock.
+     - make flow (row flow_setup); salatch_check (decision_margin_ns)
+     - open
 
 The case of finding 12 was run at tt (schematic, nominal devices). The comparators fire in 2.2 us
 and release in 2.0 us at tt (2.2 and 2.4 us at slow_cold, dzcomp_delay testbench), so a 30 uA kick

@@ -1,9 +1,10 @@
 current_design dldo_ctrl
 
-# latch figures, shortest over the crossed corners of the salatch_check testbench (ns)
+# latch figures, shortest over the corners of the salatch_check testbench (ns); ready follows a
+# changed decision by the latch's margin delay, and an unchanged one by a resolve alone
 set latch_resolve 2.7
 set latch_reset 0.5
-set decision_lead 1.5
+set decision_lead 23.0
 
 # The latch can fire again as soon as it has reset, so ready may rise twice within one reset and one
 # resolve. The logic's own part of that loop is left out, which only shortens the period.
@@ -46,9 +47,10 @@ set_timing_derate -late 1.05 -net_delay
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# The decision settles one lead ahead of its own ready edge and is held through precharge, so it
-# changes no sooner than one period less that lead after the edge before.
-set_input_delay -clock ready [expr {$ready_period - $decision_lead}] [get_ports decision]
+# A changed decision settles one lead ahead of its own ready edge, which may be longer than the
+# period, and is held through precharge, so it changes no sooner than one reset after the edge before.
+set_input_delay -clock ready -max [expr {$ready_period - $decision_lead}] [get_ports decision]
+set_input_delay -clock ready -min $latch_reset [get_ports decision]
 
 # Reset release and test-mode exit fire the latch, so like a comparator edge they lead the ready that
 # they cause by at least one resolve. Neither fires the latch while asserted, so no ready edge falls

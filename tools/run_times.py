@@ -3,8 +3,8 @@
 
 A run folder holds run.log.cmd, written when the run starts; the run's time is that of the last file
 written in the folder after it. Every run is one ngspice thread, so the sum per bench is its CPU
-time while the runs shared the machine. A run whose log lacks ngspice's closing note (still running,
-killed at the run limit, or crashed) is counted apart, with the time it had run.
+time while the runs shared the machine. A simulator run whose log lacks ngspice's closing note (still
+running, killed at the run limit, or crashed) is counted apart, with the time it had run.
 """
 import argparse
 import collections
@@ -13,13 +13,20 @@ import sys
 
 
 def runs(root):
-    for folder, _, files in os.walk(root):
-        if "run.log.cmd" not in files:
+    folders = [(folder, files) for folder, _, files in os.walk(root) if "run.log.cmd" in files]
+    nested = {os.path.dirname(folder) for folder, _ in folders}
+    for folder, files in folders:
+        # a fault's own folder holds the runs that it made, which are counted by themselves
+        if any(other.startswith(folder + os.sep) for other in nested):
             continue
         start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
         seconds = max(os.path.getmtime(os.path.join(folder, name)) for name in files) - start
         log = os.path.join(folder, "run.log")
-        finished = os.path.exists(log) and "Simulation executed" in open(log, errors="replace").read()
+        if "run.sp" not in files:
+            # a command run (its own script, a fault's patch and build): no ngspice note to look for
+            finished = os.path.exists(log)
+        else:
+            finished = os.path.exists(log) and "Simulation executed" in open(log, errors="replace").read()
         bench = os.path.relpath(os.path.dirname(folder), root)
         yield bench, os.path.basename(folder), seconds, finished
 

@@ -153,6 +153,17 @@ kick's reach and beyond full scale, a step during a search, 30 ms at 1 nA, test-
 during a search, every code bit shifted in) and a reset test that fails on any unknown output
 (`tb/reset_test.sv`). They print `failures` and `unknown_outputs`.
 
+`make testmode` runs the tester procedure on transistors at tt with a 20 uA load
+(`benches/testmode.sp`, pattern `tests/cases/testmode_pattern.txt` from
+`tools/testmode_pattern.py`): test mode is entered, the codes 0, 1, 127, 63, 64 and 21 are shifted
+in over TEST_CLK and TEST_DATA, the array current of each is measured with VOUT forced at 1.0 V, the
+comparator pins are read with VOUT forced at 0.9 and 1.1 V, and test mode is left with code 21 in
+place. It records the figures in `results/testmode.md`.
+
+`make flow` runs the stock OpenROAD flow on the control logic for sky130hd at the slow and fast
+Liberty corners with 5 % derates (`flow/`, `tools/flow.py`) and prints the worst setup and hold slack
+and the routing violations.
+
 `make corners` runs the load step at tt, slow_cold and fast_hot with `SAMPLES` fixed-seed mismatch
 samples each, and records what it printed, failures included, in `results/corners.md`.
 `make crossed` runs the block testbenches at crossings of the supply, temperature and process ranges

@@ -130,6 +130,18 @@ single add of the dither and clock phase, which gives 243 cells. The rules of th
 brought it to 290, and the rests at the ends of the range and the rise clamp to 309. The count is
 still over budget.
 
+**Ready reached the base registers before their data.** The stock flow's timing (make flow) gave
+-17.96 ns of setup slack at the slow corner. The adder from the decision, the comparators and the
+search registers to the base takes about 19 ns at ss, -40 C and 1.40 V, while the latch returned
+ready 1.5 ns after a changed decision. The latch's margin delay now uses 5 and 10 um channels, so
+ready follows a changed decision by 52.9, 104.1 and 23.0 ns at tt, slow_cold and fast_hot
+(salatch_check). The latch then draws 9.5 nA at 32 kHz at tt instead of 7.8. An unchanged decision
+still returns ready one resolve after the clock, so the paths from a comparator edge to the base stay
+short of their settling time, and the setup row stays open. A margin on each side's set instead
+(a pull-down of 0.42/20 um into 50 fF, then a 0.42/5 um pull-up) held ready 76 and 44 ns behind every
+clock at tt and fast_hot, but raised the latch's current at 32 kHz to 14.3 and 17.4 nA, and the
+latch testbench's operating point no longer converged at slow_cold. It was not kept.
+
 ## Deadzone comparator
 
 **Slow first cut.** Delay 2.3 us and release 3.1 us at tt, because the first stage swung 0.7 V on
