@@ -197,6 +197,7 @@ full-load ramp are taken after 3.2, 3.5 and 2.0 ms. The full list of open items,
 ## Tools
 
 ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout (its Python module draws the layout
-pictures), Yosys with its built-in `read_slang`, Verilator, Python 3 with NumPy and pytest, and the
-sky130A PDK under `$PDK_ROOT`. `.ci/run` checks each and installs what is
+pictures), Yosys with its built-in `read_slang`, Verilator, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Python 3 with NumPy and
+pytest, and the sky130A PDK under `$PDK_ROOT`. `.ci/run` checks each and installs what is
 missing.
