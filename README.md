@@ -23,52 +23,60 @@ with an integrator behind it. Nothing is trimmed.
 
 ## Results
 
-Every figure below is from one clean-clone `.ci/run` of commit 44b6404 (`signoff run` on
-`signoff/dldo.toml`, `signoff/dzcomp.toml` and `signoff/iref.toml`, 42 minutes on 8 cores). The
-comparator and the reference are their extracted layouts in every testbench; the latch, the array
-and the logic's kit cells are schematics. The closed-loop testbenches run the logic in d_cosim,
-except efficiency and quiescent, which run its gate-level netlist. The corners are tt (1.5 V,
-27 C), slow_cold (ss, 1.4 V, 0 C, resistors and capacitors high) and fast_hot (ff, 1.8 V, 70 C,
-low). Rows with samples give the worst sample. "not stated" marks a corner at which the
-specification does not state the row.
+Every figure below is from one clean-clone `.ci/run` of commit 7c0d0df (`signoff run` on
+`signoff/dldo.toml`, `signoff/dzcomp.toml` and `signoff/iref.toml`, 29 minutes on 8 cores, exit
+status 0). The comparator and the reference are their extracted layouts in every testbench; the
+latch, the array and the logic's kit cells are schematics. The closed-loop testbenches run the logic
+in d_cosim. In the quiescent and efficiency testbenches the synthesised netlist as kit transistors
+follows the same inputs on a metered supply, so their current figures hold the logic's own current.
+The corners are tt (1.5 V, 27 C), slow_cold (ss, 1.4 V, 0 C, resistors and capacitors high) and
+fast_hot (ff, 1.8 V, 70 C, low). Rows with samples give the worst sample. "not stated" marks a
+corner at which the specification does not state the row.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Quiescent current, no load (nA) | at most 80 (40 stretch) | not measured, see below | not stated | not stated |
-| Current efficiency at 1 uA (%) | at least 80 | 96.67 | 96.32 | 95.22 |
-| Worst clock-period mean at 1 uA, 8 samples (mV) | within 40 | 27.49 | 24.17 | 26.62 |
+| Quiescent current, no load (nA) | at most 80 (40 stretch) | 34.89 | not stated | not stated |
+| Current efficiency at 1 uA (%) | at least 80 | 92.13 | 93.49 | 90.54 |
+| Worst clock-period mean at 1 uA, 8 samples (mV) | within 40 | 25.80 | 26.15 | 25.01 |
 | Deadzone firings at 1 uA, 8 samples | 0 | 0 | 0 | 0 |
-| Undershoot, 1 to 20 uA step (mV) | at most 200 | 105 | 102.3 | 127 |
+| Undershoot, 1 to 20 uA step (mV) | at most 200 | 105.5 | 102.3 | 122.1 |
 | Recovery after the step (us) | at most 500 | 65.34 | 0 | 34.82 |
 | Firings from 300 us after the step | 0 | 0 | 0 | 0 |
-| Clock-period mean at 10 uA, 2 ms from power-up (mV) | within 40 | 5.641 | 2.962 | 12.11 |
+| Clock-period mean at 10 uA, 2 ms from power-up (mV) | within 40 | 7.94 | 3.73 | 3.97 |
 | Firings at 40 uA | 0 | 0 | 0 | 0 |
 | Firings at 70 uA | 0 | 0 | 0 | 0 |
-| Full load at 0.95 V (uA) | at least 100 (stretch) | not stated | 80.9 | not stated |
+| Full load at 0.95 V (uA) | at least 100 (stretch) | not stated | 80.07 | not stated |
 | Array monotonic, nominal and 30 samples | 1 | 1 | 1 | 1 |
 | Smallest array step, 30 samples (nA) | above 0 | 659 | 778 | 571.6 |
 | Unit current, nominal (nA) | 790 to 1500 | 934.1 | 1086 | 807 |
-| Unit current over samples (nA) |  | 773.3 to 1152 | 917.5 to 1310 | 678.6 to 980.4 |
 | Array settling, code 1 to 49 (us) | at most 1 | 0.02 | 0.02 | 0.01 |
 | Reference start-up, worst ramp, extracted (us) | at most 500 | 163.7 | 106.9 | 209.8 |
-| Reference current, extracted (nA) |  | 1.285 | 1.459 | 1.169 |
 | Comparator delay at 19 mV/us, extracted (us) | at most 4 | 3.297 | 3.508 | 3.544 |
-| Comparator release, extracted (us) |  | 2.672 | 3.474 | 2.765 |
-| Comparator threshold, extracted (mV) | about 50 | 53 | 47.47 | 63.48 |
 | Comparator edge, extracted (ns) | at most 10 | 1.858 | 4.725 | 1.032 |
 | Latch decides 2 mV | 1 | 1 | 1 | 1 |
 | Latch re-arm delay (us) | 15 to 30 | 19.89 | 21.93 | 21.96 |
-| Latch supply current at 32 kHz (nA) |  | 7.791 | 7.344 | 8.912 |
+| Logic testbench failures, reset test unknown outputs | 0 | 0, 0 | | |
+| Flow setup slack, slow and fast Liberty (ns) | at least 0 | -16.64, unmet | | |
+| Flow hold slack (ns), route violations | at least 0, 0 | 0.33, 0 | | |
+| Model against transistors, undershoot (%) | at most 25 | not built | | |
 
-The quiescent row was not measured: its gate-level run did not finish within the 30-minute run
-limit, and at no load the power-up search leaves VOUT above the high threshold. Both are open
-(`signoff/pending`, `doc/failures.md`). The full-load stretch row is missed at 80.9 uA. The unit
-current settles to 2 % in 2.4, 1.9 and 3.0 ms after power-up at tt, slow_cold and fast_hot
-(bias_settle testbench, run outside CI). The comparator's own configuration gives its threshold as
+The logic and flow rows run once, at no process corner of their own; the flow times the slow and
+fast Liberty itself. The setup row is missed by 16.64 ns: a comparator edge fires the latch and
+reaches the base registers through the adder, which takes about 19 ns at the slow Liberty corner,
+while ready follows the latch's clock by one resolve when the decision does not change. The
+full-load stretch row is missed at 80.1 uA. Both are on the pending list (`signoff/pending`), with
+the reasons in `doc/failures.md`. The quiescent run rests at no load with VOUT at 1.162 V, the high
+comparator high and the latch idle, and its logic draws 2.27 nA of the 34.89 nA. In the last
+300 us of each efficiency run VOUT stays within 0.972 and 1.037 V. The latch draws 9.48, 8.81 and
+11.81 nA at 32 kHz (salatch_check). The comparator's own configuration gives its threshold as
 53.0, 47.5 and 63.5 mV, inside its 42 to 68 mV window, and the reference's own configuration its
 start-up as 105.6 to 210.3 us. Both blocks are DRC-clean and match LVS (dzcomp 973 um2, iref 3595
-um2). `make corners` (`results/corners.md`) ran the load step with two mismatch samples per corner:
-no late firing, recovery within 126 us.
+um2). Both planted faults of the regulator's configuration (the latch's filter capacitor left out,
+the adder's carry clamp left out) and the comparator's (an input finger on the wrong side) were
+caught. The unit current settles to 2 % in 2.4, 1.9 and 3.0 ms after power-up at tt, slow_cold and
+fast_hot (bias_settle testbench, run outside CI). `results/corners.md` (commit dc5126a, before the
+rules and the latch margin of this revision) ran the load step with two mismatch samples per corner:
+no late firing, recovery within 126 us. `results/testmode.md` records the tester procedure.
 
 The closed-loop testbenches power up from VIN at 0 V with RESET_N low, feed VREF, CLK32K and
 RESET_N through source resistances with real edges, load VOUT with 1 nF, and print the reference
