@@ -103,8 +103,8 @@ recovery to 170 us, and the steady 90 uA case at fast_hot from a 885 mV mean err
 then 20 uA, took longer than 2 ms to settle with VOUT at VIN. The base had climbed to full scale
 with a step shrunk to one unit, the latch rested there, and the quiet-period counter does not advance
 during a rest, so the fall continued the old search one unit per re-arm delay. A rest at full scale
-now ends that search, and the first event after it starts a fresh one, which halves the base on a
-high event. The case settles in about 130 us. The same for a rest at zero made the 0.1 to 20 uA step
+now ends that search, and the first event after it starts a fresh one with a whole step. VOUT is
+last outside 40 mV of 1.0 V 117 us after the fall. The same for a rest at zero made the 0.1 to 20 uA step
 at tt recover in 537 us with two late firings in the loop model (48 us before), so the rule is kept
 to full scale.
 
