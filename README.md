@@ -133,7 +133,7 @@ while the dither bit is set, plus the kick. It saturates at 0 and 127.
 |---|---|
 | kick | +32 units while the low comparator is high, -32 while the high comparator is high |
 | latch | a rising comparator output fires the latch, and so does each re-arm delay (about 20 us) while a comparator stays high, unless the base is already at the end of its range on that side (zero for the high comparator, full scale for the low one); a re-entry on the side of the last step within the re-arm delay waits for the delay; with neither comparator high the latch fires at each rising CLK32K edge |
-| search start | the first event after reset, an event after 3 or more quiet clock periods, or the first event after a rest at full scale, steps 16 units; an event 3 to 15 quiet periods after the last one steps 4 units; a high-side start that is not such a late start halves the base instead |
+| search start | the first event after reset, an event after 3 or more quiet clock periods, or the first event after a rest at full scale, steps 16 units; an event 3 to 15 quiet periods after the last one steps 4 units; a high-side start that is neither such a late start nor the first event after a rest halves the base instead |
 | search | an event on the other side halves the step, down to half a unit, and ends the doubling; an event on the same side with the comparator high since the last step doubles the step, up to 32 units, or halves the base on the high side |
 | dither | with neither comparator high, the dither bit is the latch's decision at the clock edge (VOUT below VREF gives 1) |
 | integrator | each clock decision moves the base a quarter unit toward it during the first 16 quiet periods after an event, and a sixteenth of a unit after that |
