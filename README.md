@@ -74,9 +74,8 @@ start-up as 105.6 to 210.3 us. Both blocks are DRC-clean and match LVS (dzcomp 9
 um2). Both planted faults of the regulator's configuration (the latch's filter capacitor left out,
 the adder's carry clamp left out) and the comparator's (an input finger on the wrong side) were
 caught. The unit current settles to 2 % in 2.4, 1.9 and 3.0 ms after power-up at tt, slow_cold and
-fast_hot (bias_settle testbench, run outside CI). `results/corners.md` (commit dc5126a, before the
-rules and the latch margin of this revision) ran the load step with two mismatch samples per corner:
-no late firing, recovery within 126 us. `results/testmode.md` records the tester procedure.
+fast_hot (bias_settle testbench, run outside CI). `results/corners.md` (commit fbfabbf) ran the load step with
+two mismatch samples per corner: no late firing, recovery within 126 us, undershoot within 122 mV. `results/testmode.md` records the tester procedure.
 
 The closed-loop testbenches power up from VIN at 0 V with RESET_N low, feed VREF, CLK32K and
 RESET_N through source resistances with real edges, load VOUT with 1 nF, and print the reference
