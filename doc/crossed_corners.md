@@ -25,8 +25,15 @@ extractions, the latch and the array schematics. The locked corners are unchange
 | Comparator edge (ns) | at most 10 | 1.16 | 1.77 | 5.40 | 1.03 | 1.70 | 1.09 |
 | Latch decides 2 mV | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | Latch re-arm delay (us) | 15 to 30 | 20.9 | 21.9 | 21.6 | 25.9 | 19.0 | 24.7 |
+| Latch ready after a changed decision (ns) |  | 32.1 | 54.1 | 96.8 | 27.7 | 66.5 | 25.4 |
+| Latch supply current at 32 kHz (nA) |  | 10.3 | 9.8 | 9.0 | 11.3 | 8.8 | 11.3 |
 | Array unit current (nA) | 790 to 1500 | 1240 | 713 | 1168 | 791 | 1139 | 738 |
 | Array settling, code 1 to 49 (us) | at most 1 | 0.01 | 0.02 | 0.02 | 20.37 | 0.02 | 0.01 |
+
+The latch rows are from the run of f734c05, with the margin delay that holds ready back until the
+logic's next state has settled. Its shortest margin, 25.4 ns at fs_hot_high, stays above the
+23.0 ns of fast_hot that the flow's constraints take. The other rows are unchanged from the run
+before it.
 
 Every block works at every crossing. Two figures miss and stand on the pending list. The array's
 settling after a code step from 1 to 49 takes 20.4 us at sf_hot_high, where it is under 0.03 us
