@@ -22,7 +22,7 @@ JOBS ?= 4
 CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
 BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic testmode flow clean
+.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel model logic testmode flow clean
 
 all: netlists cosim gates layouts
 
@@ -117,6 +117,12 @@ logic:
 # stock OpenROAD flow of the control logic at the slow and fast corners
 flow: gates
 	$(PYTHON) tools/flow.py
+
+# real-number model: block figures and the transistor step at each corner (model_check), then the
+# long record of efficiency against load and load steps up and down
+model: all
+	@mkdir -p results build/model
+	$(PYTHON) tools/model_record.py --out results
 
 # loop model around the control logic at the drawn blocks' figures
 loopmodel:

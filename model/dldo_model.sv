@@ -8,6 +8,7 @@ module dzcomp_model #(
   input  real  threshold,
   input  real  fire_delay,
   input  real  release_delay,
+  input  logic enabled,
   output logic out
 );
 
@@ -22,13 +23,18 @@ module dzcomp_model #(
   // Two integrating stages: the output flips once the double integral of the overdrive reaches
   // the charge that a 19 mV/us ramp gives in the measured delay, so the delay goes as slope^(-1/3).
   always #(TimeStep) begin
+    if (!enabled) begin
+      out    = 1'b0;
+      first  = 0.0;
+      second = 0.0;
+    end
     overdrive = out ? threshold - (plus - minus) : (plus - minus) - threshold;
     charge    = RampSlope * (out ? release_delay : fire_delay) ** 3 / 6.0;
     first     = first + overdrive * TimeStep;
     if (first < 0.0) first = 0.0;
     second    = second + first * TimeStep;
-    if (first == 0.0) second = 0.0;
-    if (second >= charge) begin
+    if (first == 0.0 || !enabled) second = 0.0;
+    if (second >= charge && enabled) begin
       out    = ~out;
       first  = 0.0;
       second = 0.0;
@@ -45,6 +51,7 @@ module salatch_model (
   input  real  rearm_delay,
   input  logic clk,
   input  logic delay_in,
+  input  logic enabled,
   output logic decision,
   output logic ready,
   output logic delay_out
@@ -76,12 +83,13 @@ module salatch_model (
     if (edge_count == clock_edges) ready = 1'b0;
   endtask
 
-  always @(clk) begin
+  // a clock that rose before the bias came up is evaluated once it does
+  always @(clk or posedge enabled) begin
     clock_edges++;
-    if (clk) begin
+    if (clk && enabled) begin
       sample = inp - inn + offset > 0.0;
       fork resolve(clock_edges); join_none
-    end else begin
+    end else if (!clk) begin
       fork precharge(clock_edges); join_none
     end
   end
@@ -108,6 +116,7 @@ module parray_model #(
   input  real        unit_current,
   input  real        settling_share,
   input  real        settling_time,
+  input  real        started_at,
   input  logic [6:0] code,
   output real        current
 );
@@ -117,7 +126,9 @@ module parray_model #(
   // unit current settles from power-up as the limiter bias line charges
   always #(TimeStep) begin
     unit    = unit_current;
-    if (settling_time > 0.0) unit = unit_current * (1.0 + settling_share * $exp(-$realtime / settling_time));
+    if (settling_time > 0.0)
+      unit = unit_current * (1.0 + settling_share * $exp(-($realtime - started_at) / settling_time));
+    if ($realtime < started_at) unit = 0.0;
     current = (vout < vin) ? unit * code : 0.0;
   end
 
@@ -137,6 +148,7 @@ module dldo_model #(
   output logic cmp_lo_pin,
   output logic cmp_hi_pin,
   output real  current,
+  output real  supply_current,
 
   input  real  unit_current,
   input  real  threshold_low,
@@ -146,36 +158,50 @@ module dldo_model #(
   input  real  latch_offset,
   input  real  resolve_time,
   input  real  rearm_delay,
+  input  real  reference_start,
+  input  real  quiescent_current,
   input  real  sink_current,
   input  real  settling_share,
   input  real  settling_time
 );
 
+  // the reference starts this long after VIN first reaches the supply-good level
+  localparam real SupplyGood = 1.0;
+
   logic       below, above;
   logic       decision, ready, clk_sa, delay_in, delay_out;
+  logic       supplied = 1'b0, biased = 1'b0;
   logic [6:0] code;
-  real        array_current;
+  real        array_current, started_at = 1e9;
+
+  always #(TimeStep) begin
+    if (!supplied && vin >= SupplyGood) begin
+      supplied   = 1'b1;
+      started_at = $realtime + reference_start;
+    end
+    biased = supplied && $realtime >= started_at;
+  end
 
   dzcomp_model #(.TimeStep(TimeStep)) low (
     .plus(vref), .minus(vout), .threshold(threshold_low),
-    .fire_delay(fire_delay), .release_delay(release_delay), .out(below)
+    .fire_delay(fire_delay), .release_delay(release_delay), .enabled(biased), .out(below)
   );
 
   dzcomp_model #(.TimeStep(TimeStep)) high (
     .plus(vout), .minus(vref), .threshold(threshold_high),
-    .fire_delay(fire_delay), .release_delay(release_delay), .out(above)
+    .fire_delay(fire_delay), .release_delay(release_delay), .enabled(biased), .out(above)
   );
 
   salatch_model latch (
     .inp(vref), .inn(vout), .offset(latch_offset),
     .resolve_time(resolve_time), .rearm_delay(rearm_delay),
-    .clk(clk_sa), .delay_in(delay_in),
+    .clk(clk_sa), .delay_in(delay_in), .enabled(biased),
     .decision(decision), .ready(ready), .delay_out(delay_out)
   );
 
   parray_model #(.TimeStep(TimeStep)) array (
     .vin(vin), .vout(vout), .unit_current(unit_current),
-    .settling_share(settling_share), .settling_time(settling_time),
+    .settling_share(settling_share), .settling_time(settling_time), .started_at(started_at),
     .code(code), .current(array_current)
   );
 
@@ -191,5 +217,9 @@ module dldo_model #(
   // sink while the high comparator fires, zero unless the pull-down is fitted
   always @(array_current or above or sink_current)
     current = array_current - (above ? sink_current : 0.0);
+
+  // VIN pays the array and the blocks' own current once the reference runs
+  always @(array_current or biased or quiescent_current)
+    supply_current = array_current + (biased ? quiescent_current : 0.0);
 
 endmodule

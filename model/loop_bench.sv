@@ -20,6 +20,8 @@ module loop_bench;
   real latch_offset   = 0.0;
   real resolve_time   = 0.1e-6;
   real rearm_delay    = 19.9e-6;
+  real reference_start   = 0.0;
+  real quiescent_current = 0.0;
   real sink_current   = 0.0;
   real settling_share = 0.0;
   real settling_time  = 0.0;
@@ -34,7 +36,7 @@ module loop_bench;
   real capacitance  = 1e-9;
 
   real        vout = 0.0;
-  real        current, demand, load;
+  real        current, supply_current, demand, load;
   logic       clk32k = 1'b1;
   logic       reset_n;
   logic       cmp_lo_pin, cmp_hi_pin;
@@ -46,14 +48,18 @@ module loop_bench;
     .clk32k(clk32k), .reset_n(reset_n),
     .test_mode(1'b0), .test_clk(1'b0), .test_data(1'b0),
     .cmp_lo_pin(cmp_lo_pin), .cmp_hi_pin(cmp_hi_pin), .current(current),
+    .supply_current(supply_current),
     .unit_current(unit_current), .threshold_low(threshold_low), .threshold_high(threshold_high),
     .fire_delay(fire_delay), .release_delay(release_delay), .latch_offset(latch_offset),
-    .resolve_time(resolve_time), .rearm_delay(rearm_delay), .sink_current(sink_current),
+    .resolve_time(resolve_time), .rearm_delay(rearm_delay), .reference_start(reference_start),
+    .quiescent_current(quiescent_current), .sink_current(sink_current),
     .settling_share(settling_share), .settling_time(settling_time)
   );
 
   // figures of the run
   real  period_start[$], period_end[$], period_mean[$];
+  real  period_supply[$], period_load[$], period_array[$], period_rise[$];
+  real  supply_charge = 0.0, load_charge = 0.0, array_charge = 0.0, vout_at_edge = 0.0;
   real  firings[$];
   real  decisions[$];
   real  area = 0.0, area_until = 0.0, last_edge = -1.0;
@@ -84,6 +90,9 @@ module loop_bench;
     if (vout < 0.0) vout = 0.0;
     area       = area + vout * ($realtime - area_until);
     area_until = $realtime;
+    supply_charge = supply_charge + supply_current * TimeStep;
+    load_charge   = load_charge + load * TimeStep;
+    array_charge  = array_charge + current * TimeStep;
     if ($realtime >= step_at) begin
       if (vout < lowest)  lowest  = vout;
       if (vout > highest) highest = vout;
@@ -103,9 +112,17 @@ module loop_bench;
         period_start.push_back(last_edge);
         period_end.push_back($realtime);
         period_mean.push_back(area / ($realtime - last_edge));
+        period_supply.push_back(supply_charge / ($realtime - last_edge));
+        period_load.push_back(load_charge / ($realtime - last_edge));
+        period_array.push_back(array_charge / ($realtime - last_edge));
+        period_rise.push_back(capacitance * (vout - vout_at_edge) / ($realtime - last_edge));
       end
-      last_edge = $realtime;
-      area      = 0.0;
+      last_edge     = $realtime;
+      area          = 0.0;
+      supply_charge = 0.0;
+      load_charge   = 0.0;
+      array_charge  = 0.0;
+      vout_at_edge  = vout;
     end
   end
 
@@ -133,6 +150,7 @@ module loop_bench;
 
   task automatic report();
     real  step_time, last_late, worst, error;
+    real  supply, delivered, array, charging;
     int   first_after, last_late_index, steady_first;
     step_time       = step_at + load_edge / 2.0;
     first_after     = -1;
@@ -153,6 +171,18 @@ module loop_bench;
       if (error > worst) worst = error;
     end
 
+    // current efficiency over the steady window; the capacitor's share of the supply is left out
+    supply    = 0.0;
+    delivered = 0.0;
+    array     = 0.0;
+    charging  = 0.0;
+    for (int i = steady_first; i < period_start.size(); i++) begin
+      supply    += period_supply[i] / SteadyCount;
+      delivered += period_load[i] / SteadyCount;
+      array     += period_array[i] / SteadyCount;
+      charging  += period_rise[i] / SteadyCount;
+    end
+
     $display("undershoot_mv = %.4g", (Target - lowest) * 1e3);
     $display("overshoot_mv = %.4g", (highest - Target) * 1e3);
     if (last_late_index < 0)
@@ -166,6 +196,11 @@ module loop_bench;
     $display("mean_error_mv = %.4g", worst * 1e3);
     $display("deadzone_events = %0d", firings_between(period_start[steady_first], $realtime));
     $display("final_code = %0d", model.code);
+    $display("supply_na = %.4g", (supply - charging) * 1e9);
+    $display("array_na = %.4g", (array - charging) * 1e9);
+    $display("load_na = %.4g", delivered * 1e9);
+    if (supply - charging > 0.0)
+      $display("efficiency_pct = %.4g", 100.0 * delivered / (supply - charging));
     $display("decisions_per_period = %.4g",
              real'(decisions_between(period_start[steady_first], period_end[period_end.size() - 1])) / SteadyCount);
   endtask
@@ -179,6 +214,8 @@ module loop_bench;
     void'($value$plusargs("latch_offset=%f", latch_offset));
     void'($value$plusargs("resolve_time=%f", resolve_time));
     void'($value$plusargs("rearm_delay=%f", rearm_delay));
+    void'($value$plusargs("reference_start=%f", reference_start));
+    void'($value$plusargs("quiescent_current=%f", quiescent_current));
     void'($value$plusargs("sink_current=%f", sink_current));
     void'($value$plusargs("settling_share=%f", settling_share));
     void'($value$plusargs("settling_time=%f", settling_time));
@@ -187,6 +224,7 @@ module loop_bench;
     void'($value$plusargs("load_after=%f", load_after));
     void'($value$plusargs("step_at=%f", step_at));
     void'($value$plusargs("stop_at=%f", stop_at));
+    void'($value$plusargs("reset_at=%f", reset_at));
     if ($value$plusargs("waves=%s", waves_path)) begin
       waves = $fopen(waves_path, "w");
       if (!waves) $fatal(1, "cannot write %s", waves_path);

@@ -16,7 +16,7 @@ module logic_bench;
   real rearm_delay   = 19.9e-6;
   real resolve_time  = 0.1e-6;
 
-  real  vin = 1.5, vref = 1.0, vout = 0.0, load = 0.0, current;
+  real  vin = 1.5, vref = 1.0, vout = 0.0, load = 0.0, current, supply_current;
   logic clk32k = 1'b0;
   logic reset_n;
   logic test_mode = 1'b0, test_clk = 1'b0, test_data = 1'b0;
@@ -30,10 +30,11 @@ module logic_bench;
     .clk32k(clk32k), .reset_n(reset_n),
     .test_mode(test_mode), .test_clk(test_clk), .test_data(test_data),
     .cmp_lo_pin(cmp_lo_pin), .cmp_hi_pin(cmp_hi_pin), .current(current),
+    .supply_current(supply_current),
     .unit_current(unit_current), .threshold_low(threshold), .threshold_high(threshold),
     .fire_delay(fire_delay), .release_delay(release_delay), .latch_offset(0.0),
-    .resolve_time(resolve_time), .rearm_delay(rearm_delay), .sink_current(0.0),
-    .settling_share(0.0), .settling_time(0.0)
+    .resolve_time(resolve_time), .rearm_delay(rearm_delay), .reference_start(0.0),
+    .quiescent_current(0.0), .sink_current(0.0), .settling_share(0.0), .settling_time(0.0)
   );
 
   // external capacitor, with a load that fades below 0.2 V

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Long record of the real-number model at each corner: efficiency from 100 nA to 100 uA of load and
+load steps up and down across the range, with the block figures that model_check measures there."""
+
+import argparse
+import concurrent.futures
+import csv
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_check  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = {"tt": 1.5, "slow_cold": 1.4, "fast_hot": 1.8}
+LOADS_UA = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100]
+STEPS_UA = [(1, 5), (1, 10), (1, 20), (1, 40), (1, 70), (1, 90),
+            (5, 1), (10, 1), (20, 1), (40, 1), (70, 1), (90, 1)]
+RESET_AT = 40e-6
+STEP_AT = 1000e-6
+STOP_AT = 2000e-6
+
+LINE = re.compile(r"^model_check (\S+): (.*)$")
+
+
+def measure_blocks(corner):
+    """Block figures and both undershoots at one corner, from the model_check testbench."""
+    # each corner has a run folder of its own, because signoff empties its folder first
+    result = subprocess.run(["signoff", "sim", "signoff/dldo.toml", "model_check", "--corner", corner,
+                             "--samples", "0", "--out", f"build/model/model_check_{corner}"],
+                            cwd=ROOT, capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) == corner and "=" in match.group(2):
+            figures = {}
+            for item in match.group(2).split(", "):
+                name, _, value = item.partition("=")
+                figures[name] = float(value)
+            return figures
+    raise RuntimeError(f"model_check gave no figures at {corner}:\n{result.stdout}{result.stderr}")
+
+
+def run_case(binary, figures, vin, before, after, step_at):
+    arguments = model_check.model_arguments(figures, vin) + [
+        f"+load_before={before * 1e-6}", f"+load_after={after * 1e-6}", f"+reset_at={RESET_AT}",
+        f"+step_at={step_at}", f"+stop_at={STOP_AT}",
+    ]
+    return model_check.run_model(binary, arguments)
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    name = head.stdout.strip() or "unknown"
+    return name + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def write_csv(path, header, fields, rows):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {header}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(fields)
+        writer.writerows(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--figures", help="block figures saved by an earlier run (JSON), instead of model_check")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--build", default="build/model")
+    parser.add_argument("--out", default="results")
+    args = parser.parse_args(argv)
+
+    os.chdir(ROOT)
+    build = Path(args.build)
+    build.mkdir(parents=True, exist_ok=True)
+    run = commit()
+
+    if args.figures:
+        corners = json.loads(Path(args.figures).read_text())
+        source = f"block figures of {args.figures}"
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            measured = dict(zip(CORNERS, pool.map(measure_blocks, CORNERS)))
+        corners = {"commit": run, "corners": measured}
+        (build / "figures.json").write_text(json.dumps(corners, indent=1) + "\n")
+        source = "block figures from model_check"
+    figures_of = corners["corners"]
+
+    binary = model_check.build_model(build)
+    jobs = []
+    for corner, vin in CORNERS.items():
+        for load in LOADS_UA:
+            jobs.append(("load", corner, vin, load, load, STEP_AT))
+        for before, after in STEPS_UA:
+            jobs.append(("step", corner, vin, before, after, STEP_AT))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run_case(binary, figures_of[job[1]], *job[2:]), jobs))
+
+    efficiency, steps = [], []
+    for job, figures in zip(jobs, results):
+        kind, corner, _, before, after, _ = job
+        if kind == "load":
+            efficiency.append([corner, before, f"{figures.get('efficiency_pct', 0.0):.4g}",
+                               f"{figures['supply_na']:.4g}", f"{figures['array_na']:.4g}",
+                               f"{figures_of[corner]['quiescent_na']:.4g}", f"{figures['mean_error_mv']:.4g}"])
+        else:
+            steps.append([corner, before, after, f"{figures['undershoot_mv']:.4g}", f"{figures['overshoot_mv']:.4g}",
+                          f"{figures['recovery_us']:.4g}", int(figures['recovered']),
+                          int(figures['late_deadzone_events'])])
+
+    header = f"generated by tools/model_record.py (make model) at commit {run}, {source} at commit {corners['commit']}"
+    out = Path(args.out)
+    write_csv(out / "model_efficiency.csv", header,
+              ["corner", "load_ua", "efficiency_pct", "supply_na", "array_na", "quiescent_na", "mean_error_mv"],
+              efficiency)
+    write_csv(out / "model_steps.csv", header,
+              ["corner", "before_ua", "after_ua", "undershoot_mv", "overshoot_mv", "recovery_us", "recovered",
+               "late_deadzone_events"], steps)
+    write_summary(out / "model.md", header, figures_of, efficiency, steps)
+    print(f"{len(jobs)} model runs at {len(CORNERS)} corners; results in {out}")
+    return 0
+
+
+def write_summary(path, header, figures_of, efficiency, steps):
+    names = list(CORNERS)
+    block_rows = [
+        ("Unit current", "unit_current_na", "nA", "array_dc"),
+        ("Deadzone threshold", "threshold_mv", "mV", "dzcomp_delay"),
+        ("Firing delay at 19 mV/us", "fire_delay_us", "us", "dzcomp_delay"),
+        ("Release delay at 19 mV/us", "release_delay_us", "us", "dzcomp_delay"),
+        ("Latch offset", "latch_offset_mv", "mV", "salatch_check"),
+        ("Ready after the clock", "resolve_ns", "ns", "salatch_check"),
+        ("Re-arm delay", "rearm_us", "us", "salatch_check"),
+        ("Reference start-up", "reference_start_us", "us", "iref_start"),
+        ("Quiescent current, sum of blocks", "quiescent_na", "nA", "all"),
+        ("Model undershoot, 1 to 20 uA", "model_undershoot_mv", "mV", "model"),
+        ("Transistor undershoot, 1 to 20 uA", "circuit_undershoot_mv", "mV", "loadstep"),
+        ("Undershoot error", "undershoot_error_pct", "%", "model_check"),
+    ]
+    lines = [
+        "# Model record",
+        "",
+        f"Generated by tools/model_record.py (`make model`). Run: {header.removeprefix('generated by tools/model_record.py (make model) at ')}.",
+        "",
+        "## Block figures",
+        "",
+        "Measured by the model_check testbench at each corner (comparator and reference extracted, other"
+        " blocks schematic, no mismatch).",
+        "",
+        "| Figure | Testbench | Unit | " + " | ".join(names) + " |",
+        "|---|---|---|" + "---|" * len(names),
+    ]
+    for label, key, unit, bench in block_rows:
+        values = " | ".join(f"{figures_of[c][key]:.4g}" for c in names)
+        lines.append(f"| {label} | {bench} | {unit} | {values} |")
+    lines += [
+        "",
+        "## Efficiency against load",
+        "",
+        "Current efficiency (load current over supply current, the capacitor's share left out) over the last"
+        " 8 clock periods of a 2 ms run at a steady load, from power-up.",
+        "",
+        "| Load (uA) | " + " | ".join(names) + " |",
+        "|---|" + "---|" * len(names),
+    ]
+    for load in LOADS_UA:
+        cells = []
+        for corner in names:
+            row = next(r for r in efficiency if r[0] == corner and r[1] == load)
+            cells.append(f"{row[2]} %")
+        lines.append(f"| {load:g} | " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        "## Load steps",
+        "",
+        "Steps with 100 ns edges 1 ms after power-up, 1 ms recorded after the step. Recovery is the time until"
+        " every clock-period mean is back within 40 mV of 1.0 V. A step whose run ends outside the window is"
+        " marked not recovered.",
+        "",
+        "| Step (uA) | Corner | Undershoot (mV) | Overshoot (mV) | Recovery (us) | Recovered | Late firings |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in steps:
+        corner, before, after, under, over, recovery, recovered, late = row
+        lines.append(f"| {before:g} to {after:g} | {corner} | {under} | {over} | {recovery} | "
+                     f"{'yes' if recovered else 'no'} | {late} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
