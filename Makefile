@@ -17,12 +17,14 @@ PYTHON_EXE ?= python3
 
 LOAD ?= 1u
 STEP ?= 20u
+SIGNOFF_RUN ?= .
+MODEL_RECORD ?= results
 SAMPLES ?= 4
 JOBS ?= 4
 CROSSED_CORNERS := ss_cold_high_rclow ff_hot_low_rchigh sf_cold_low sf_hot_high fs_cold_low fs_hot_high
 BLOCK_BENCHES := iref_start dzcomp_delay salatch_check array_dc array_step
 
-.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic testmode flow clean
+.PHONY: all netlists cosim gates layouts unit signoff test typ corners crossed layout loopmodel logic testmode flow datasheet clean
 
 all: netlists cosim gates layouts
 
@@ -121,6 +123,14 @@ flow: gates
 # loop model around the control logic at the drawn blocks' figures
 loopmodel:
 	$(PYTHON) model/run_cases.py --summary --jobs 4
+
+# datasheet from the sign-off run under SIGNOFF_RUN (a tree's root), the model record and the typical transient
+datasheet: build/typ/waves.txt
+	$(PYTHON) tools/datasheet.py --run $(SIGNOFF_RUN) --model $(MODEL_RECORD) --typ build/typ --out doc/datasheet.md
+
+# the transient takes minutes, so it runs only when its waves are missing
+build/typ/waves.txt:
+	$(MAKE) typ LOAD=1u STEP=20u
 
 clean:
 	rm -rf build
