@@ -427,7 +427,7 @@ def plot(path, panels, x_label, x_range, x_log=False, key_below=False):
     # ImageMagick's own SVG reader drops stroked polylines, so the plot is drawn in its MVG language
     if os.path.exists(path):
         os.remove(path)
-    result = subprocess.run(["convert", "mvg:-", path], input="\n".join(commands) + "\n", text=True,
+    result = subprocess.run(["convert", "mvg:-", "-alpha", "off", "-depth", "8", path], input="\n".join(commands) + "\n", text=True,
                             capture_output=True)
     if result.returncode != 0 or not os.path.isfile(path):
         raise DatasheetError(f"convert did not write {path}: {result.stderr.strip()}")
