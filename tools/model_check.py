@@ -169,9 +169,19 @@ def model_step(binary, figures, vin):
 
 
 def circuit_step(environment):
+    """Undershoot of the transistor step, and the supply current beyond the load before the step."""
     folder, _ = simulate("loadstep", STEP_DECK, environment, replace=(STEP_TRAN, STEP_STOP))
     waves = measure.read_waves(folder / "waves.txt")
-    return measure.loadstep(waves)["undershoot_mv"]
+    edges = measure.clock_edges(waves)
+    edges = edges[edges < measure.load_step_time(waves)][-measure.EFFICIENCY_PERIODS - 1:]
+    if len(edges) < measure.EFFICIENCY_PERIODS + 1:
+        raise CheckError("too few clock periods before the step")
+    start, end = edges[0], edges[-1]
+    time = waves["time"]
+    supply = (measure.average(time, measure.supply_current(waves), start, end)
+              - measure.capacitor_current(waves, start, end))
+    load = measure.average(time, measure.column(waves, "i_load"), start, end)
+    return measure.loadstep(waves)["undershoot_mv"], (supply - load) * 1e9
 
 
 def main():
@@ -185,7 +195,7 @@ def main():
         figures = block_figures(environment)
         binary = build_model(Path(environment["SIGNOFF_DIR"]) / "model")
         modelled = model_step(binary, figures, vin)
-        simulated = circuit_step(environment)
+        simulated, overhead = circuit_step(environment)
     except (CheckError, measure.MeasureError, OSError) as error:
         print(f"model_check: {error}", file=sys.stderr)
         return 1
@@ -194,6 +204,7 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"model_undershoot_mv = {modelled:.4g}")
     print(f"circuit_undershoot_mv = {simulated:.4g}")
+    print(f"circuit_overhead_na = {overhead:.4g}")
     print(f"undershoot_error_pct = {100.0 * abs(modelled - simulated) / simulated:.4g}")
     return 0
 

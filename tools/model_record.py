@@ -143,6 +143,7 @@ def write_summary(path, header, figures_of, efficiency, steps):
         ("Model undershoot, 1 to 20 uA", "model_undershoot_mv", "mV", "model"),
         ("Transistor undershoot, 1 to 20 uA", "circuit_undershoot_mv", "mV", "loadstep"),
         ("Undershoot error", "undershoot_error_pct", "%", "model_check"),
+        ("Supply current beyond a 1 uA load, transistors", "circuit_overhead_na", "nA", "loadstep"),
     ]
     lines = [
         "# Model record",
