@@ -130,13 +130,9 @@ model: all
 loopmodel:
 	$(PYTHON) model/run_cases.py --summary --jobs 4
 
-# datasheet from the sign-off run under SIGNOFF_RUN (a tree's root), the model record and the typical transient
-datasheet: build/typ/waves.txt
-	$(PYTHON) tools/datasheet.py --run $(SIGNOFF_RUN) --model $(MODEL_RECORD) --typ build/typ --out doc/datasheet.md
-
-# the transient takes minutes, so it runs only when its waves are missing
-build/typ/waves.txt:
-	$(MAKE) typ LOAD=1u STEP=20u
+# datasheet from the sign-off run under SIGNOFF_RUN (a tree's root) and the model record
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(SIGNOFF_RUN) --model $(MODEL_RECORD) --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -171,6 +171,17 @@ place. It records the figures in `results/testmode.md`.
 Liberty corners with 5 % derates (`flow/`, `tools/flow.py`) and prints the worst setup and hold slack
 and the routing violations.
 
+`make model` builds the real-number model (`model/dldo_model.sv`, described in `model/README.md`)
+and runs its long record. The model's figures come from the model_check testbench at tt, slow_cold
+and fast_hot, which runs the blocks' testbenches through the corner's models, the model's 1 to 20 uA
+load step and the same step on transistors. The record holds efficiency from 100 nA to 100 uA of load
+and steps from 1 uA to 5, 10, 20, 40, 70 and 90 uA and back, in `results/model.md`,
+`results/model_efficiency.csv` and `results/model_steps.csv`.
+
+`make datasheet` writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff`
+(or under `SIGNOFF_RUN`, another tree's root), whose load-step and start-up waves it plots, and from
+the model record. It needs ImageMagick's `convert`, and CI does not run it.
+
 `make corners` runs the load step at tt, slow_cold and fast_hot with `SAMPLES` fixed-seed mismatch
 samples each, and records what it printed, failures included, in `results/corners.md`.
 `make crossed` runs the block testbenches at crossings of the supply, temperature and process ranges
@@ -206,5 +217,5 @@ full-load ramp are taken after 3.2, 3.5 and 2.0 ms. The full list of open items,
 ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout (its Python module draws the layout
 pictures), Yosys with its built-in `read_slang`, Verilator, Icarus Verilog, OpenROAD with the
 OpenROAD flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Python 3 with NumPy and
-pytest, and the sky130A PDK under `$PDK_ROOT`. `.ci/run` checks each and installs what is
-missing.
+pytest, ImageMagick for the datasheet's plots, and the sky130A PDK under `$PDK_ROOT`. `.ci/run`
+checks each that CI uses and installs what is missing.

@@ -249,3 +249,17 @@ pair runs in strong inversion and barely shrinks the latch's own mismatch.
 **Open: supply current.** The latch draws 7.8 nA at 32 kHz against a budget of 3 nA, because the
 tail falls to ground at each evaluation and refills the pair's channels from VIN. A current-limited
 tail, switched off once a side resolves, should help both open entries.
+
+## Model
+
+**Corners of the model record wiped each other.** `make model` first ran model_check at the three
+corners as three `signoff sim` commands at once. signoff empties a bench's run folder before it
+starts, so each corner deleted the others' runs and only one finished. Each corner now has a run
+folder of its own (`build/model/model_check_CORNER`).
+
+**Open: efficiency above the transistors'.** The model's supply current is the array's current plus
+the blocks' standby current, the sum of their own testbenches (39.6, 41.4 and 51.7 nA at tt,
+slow_cold and fast_hot). With a 1 uA load the transistors draw 50.7, 52.0 and 54.9 nA beyond the load
+before the step of model_check, with the logic in d_cosim, and the efficiency testbench, which meters
+the gate-level logic as well, gives 92.1 % at tt against the model's 96.2 %. The switching of the
+array drivers and of the logic is not in the model.
