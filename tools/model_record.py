@@ -166,7 +166,10 @@ def write_summary(path, header, figures_of, efficiency, steps):
         "## Efficiency against load",
         "",
         "Current efficiency (load current over supply current, the capacitor's share left out) over the last"
-        " 8 clock periods of a 2 ms run at a steady load, from power-up.",
+        " 8 clock periods of a 2 ms run at a steady load, from power-up. The model's supply current is the"
+        " array's current and the blocks' standby current. The switching of the array drivers and of the logic"
+        " is left out, so the model reads higher than the transistors, which draw the current beyond the load"
+        " given in the last row above.",
         "",
         "| Load (uA) | " + " | ".join(names) + " |",
         "|---|" + "---|" * len(names),

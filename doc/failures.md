@@ -142,6 +142,19 @@ short of their settling time, and the setup row stays open. A margin on each sid
 clock at tt and fast_hot, but raised the latch's current at 32 kHz to 14.3 and 17.4 nA, and the
 latch testbench's operating point no longer converged at slow_cold. It was not kept.
 
+A third attempt put a settling delay of ten sky130_fd_sc_hd__dlygate4sd3_1 cells (3.85 ns at tt)
+in front of clk_sa for every firing, with a flip-flop set on ready that holds off the next firing
+until the delay has drained. Timed relative to the delay's output in separate OpenSTA sessions on the
+routed layout, the paths from ready and from the firing edges to the base registers closed with 1.6
+to 3.9 ns to spare at both corners. The flow's SDC could not hold those checks, because every
+exception that removes the 3.2 ns ready-to-ready check removes the relative checks too, so the stock
+flow still gave -20.25 ns. A comparator that falls fires nothing and can still reach the adder just
+ahead of a ready already under way, which no delay in the firing path covers (-17.4 ns at the slow
+corner). The delay cost 9 cells, about 4 nA of hot leakage and 7.2 nA of switching at 32 kHz at tt,
+and gave the loop model three more late firings in the locked step at slow_cold. It was not kept.
+Closing the row needs the comparators sampled at each firing, so that the base logic never reads
+them live, together with a ready held back past the adder on every evaluation.
+
 ## Deadzone comparator
 
 **Slow first cut.** Delay 2.3 us and release 3.1 us at tt, because the first stage swung 0.7 V on
