@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wall time of each simulator run under a signoff build folder, summed per bench.
+"""Wall time of each simulator run and command testbench under a signoff build folder, summed per bench.
 
 A run folder holds run.log.cmd, written when the run starts; the run's time is that of the last file
 written in the folder after it. Every run is one ngspice thread, so the sum per bench is its CPU
@@ -12,18 +12,31 @@ import os
 import sys
 
 
+def latest(folder):
+    """Time of the last file written anywhere under a folder."""
+    return max(os.path.getmtime(os.path.join(path, name)) for path, _, files in os.walk(folder) for name in files)
+
+
 def runs(root):
-    folders = [(folder, files) for folder, _, files in os.walk(root) if "run.log.cmd" in files]
+    folders = [(folder, files) for folder, _, files in os.walk(root)
+               if "run.log.cmd" in files or "command.log.cmd" in files]
     nested = {os.path.dirname(folder) for folder, _ in folders}
     for folder, files in folders:
         # a fault's own folder holds the runs that it made, which are counted by themselves
         if any(other.startswith(folder + os.sep) for other in nested):
             continue
+        if "command.log.cmd" in files:
+            # a command testbench: its script runs its simulations one after another in folders of its own
+            start = os.path.getmtime(os.path.join(folder, "command.log.cmd"))
+            seconds = latest(folder) - start
+            finished = os.path.exists(os.path.join(folder, "command.log"))
+            yield os.path.relpath(os.path.dirname(folder), root), os.path.basename(folder), seconds, finished
+            continue
         start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
         seconds = max(os.path.getmtime(os.path.join(folder, name)) for name in files) - start
         log = os.path.join(folder, "run.log")
         if "run.sp" not in files:
-            # a command run (its own script, a fault's patch and build): no ngspice note to look for
+            # a command run (a fault's patch and build): no ngspice note to look for
             finished = os.path.exists(log)
         else:
             finished = os.path.exists(log) and "Simulation executed" in open(log, errors="replace").read()

@@ -23,8 +23,8 @@ with an integrator behind it. Nothing is trimmed.
 
 ## Results
 
-Every figure below is from one clean-clone `.ci/run` of commit 7c0d0df (`signoff run` on
-`signoff/dldo.toml`, `signoff/dzcomp.toml` and `signoff/iref.toml`, 29 minutes on 8 cores, exit
+Every figure below is from one clean-clone `.ci/run` of commit bd1e0fc (`signoff run` on
+`signoff/dldo.toml`, `signoff/dzcomp.toml` and `signoff/iref.toml`, 28 minutes on 8 cores, exit
 status 0). The comparator and the reference are their extracted layouts in every testbench; the
 latch, the array and the logic's kit cells are schematics. The closed-loop testbenches run the logic
 in d_cosim. In the quiescent and efficiency testbenches the synthesised netlist as kit transistors
@@ -58,24 +58,34 @@ corner at which the specification does not state the row.
 | Logic testbench failures, reset test unknown outputs | 0 | 0, 0 | | |
 | Flow setup slack, slow and fast Liberty (ns) | at least 0 | -16.64, unmet | | |
 | Flow hold slack (ns), route violations | at least 0, 0 | 0.33, 0 | | |
-| Model against transistors, undershoot (%) | at most 25 | not built | | |
+| Model against transistors, undershoot (%) | at most 25 | 8.50 | 9.46 | 6.12 |
 
 The logic and flow rows run once, at no process corner of their own; the flow times the slow and
-fast Liberty itself. The setup row is missed by 16.64 ns: a comparator edge fires the latch and
+fast Liberty itself. The setup row is missed by 16.64 ns. A comparator edge fires the latch and
 reaches the base registers through the adder, which takes about 19 ns at the slow Liberty corner,
-while ready follows the latch's clock by one resolve when the decision does not change. The
-full-load stretch row is missed at 80.1 uA. Both are on the pending list (`signoff/pending`), with
-the reasons in `doc/failures.md`. The quiescent run rests at no load with VOUT at 1.162 V, the high
-comparator high and the latch idle, and its logic draws 2.27 nA of the 34.89 nA. In the last
-300 us of each efficiency run VOUT stays within 0.972 and 1.037 V. The latch draws 9.48, 8.81 and
-11.81 nA at 32 kHz (salatch_check). The comparator's own configuration gives its threshold as
-53.0, 47.5 and 63.5 mV, inside its 42 to 68 mV window, and the reference's own configuration its
-start-up as 105.6 to 210.3 us. Both blocks are DRC-clean and match LVS (dzcomp 973 um2, iref 3595
-um2). Both planted faults of the regulator's configuration (the latch's filter capacitor left out,
-the adder's carry clamp left out) and the comparator's (an input finger on the wrong side) were
-caught. The unit current settles to 2 % in 2.4, 1.9 and 3.0 ms after power-up at tt, slow_cold and
-fast_hot (bias_settle testbench, run outside CI). `results/corners.md` (commit fbfabbf) ran the load step with
-two mismatch samples per corner: no late firing, recovery within 126 us, undershoot within 122 mV. `results/testmode.md` records the tester procedure.
+while ready follows the latch's clock by one resolve when the decision does not change. Three
+attempts at it are recorded in `doc/failures.md`. The full-load stretch row is missed at 80.1 uA.
+Both are on the pending list (`signoff/pending`).
+
+The quiescent run rests at no load with VOUT at 1.162 V, the high comparator high and the latch
+idle, and its logic draws 2.27 nA of the 34.89 nA. In the last 300 us of each efficiency run VOUT
+stays within 0.972 and 1.037 V. The latch draws 9.48, 8.81 and 11.81 nA at 32 kHz (salatch_check).
+The unit current settles to 2 % in 2.4, 1.9 and 3.0 ms after power-up at tt, slow_cold and fast_hot
+(bias_settle testbench, run outside CI).
+
+The comparator's own configuration gives its threshold as 53.0, 47.5 and 63.5 mV, inside its 42 to
+68 mV window, and the reference's own configuration its start-up as 105.6 to 210.3 us. Both blocks
+are DRC-clean and match LVS (dzcomp 973 um2, iref 3595 um2). Four planted faults were caught: in the
+regulator's configuration the latch's filter capacitor left out, the adder's carry clamp left out,
+and the array's bias replica drawn at half length (unit current 530 nA at slow_cold), and in the
+comparator's an input finger on the wrong side.
+
+The model's 1 to 20 uA undershoot is 114.5, 112.0 and 129.6 mV against 105.5, 102.3 and 122.1 mV on
+transistors (model_check). Its record (`results/model.md`, `make model`) gives efficiency against
+load and steps up and down to 90 uA. `results/corners.md` (commit fbfabbf) ran the load step with
+two mismatch samples per corner: no late firing, recovery within 126 us, undershoot within 122 mV.
+`results/testmode.md` records the tester procedure, and `doc/datasheet.md` is generated from this
+run and the model record.
 
 The closed-loop testbenches power up from VIN at 0 V with RESET_N low, feed VREF, CLK32K and
 RESET_N through source resistances with real edges, load VOUT with 1 nF, and print the reference
