@@ -257,7 +257,10 @@ the restoring inverter. A 1 nA pull-up with snap feedback brought it to 306 fC, 
 feedback pull-down brought the delay_out edge at slow_cold from 23 ns to 0.36 ns.
 
 **Open: offset.** The offset is about 2.9 mV (1 sigma, 8 samples at tt) against 2 mV, because the
-pair runs in strong inversion and barely shrinks the latch's own mismatch.
+pair runs in strong inversion and barely shrinks the latch's own mismatch. Measured again on the
+latch with its margin delay (salatch_check, 8 mismatch samples at tt, 1 mV ramp steps), it is
+2.87 mV, from -2.25 to 6.75 mV, and three of the eight samples decide 2 mV wrongly. The latch testbench
+row holds the nominal latch only, and the closed-loop rows with mismatch stay met.
 
 **Open: supply current.** The latch draws 7.8 nA at 32 kHz against a budget of 3 nA, because the
 tail falls to ground at each evaluation and refills the pair's channels from VIN. A current-limited
