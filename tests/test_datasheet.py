@@ -215,7 +215,7 @@ def test_model_steps_record():
 @pytest.mark.parametrize("old, new", [
     ("# loop model, hand-written case\n", ""),
     ("# loop model, hand-written case", "#"),
-    ("quiescent_na,mean_error_mv", "mean_error_mv,quiescent_na"),
+    ("overhead_na,mean_error_mv", "mean_error_mv,overhead_na"),
     ("tt,1,96.4,1037.0", "tt,1,96.4"),
     ("tt,1,96.4", "tt,1,96,4"),
     ("fast_hot,0.1,60.0", "fast_hot,0.1,sixty"),

@@ -24,7 +24,7 @@ CONFIGURATIONS = ["dldo", "dzcomp", "iref"]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-EFFICIENCY_COLUMNS = ["corner", "load_ua", "efficiency_pct", "supply_na", "array_na", "quiescent_na", "mean_error_mv"]
+EFFICIENCY_COLUMNS = ["corner", "load_ua", "efficiency_pct", "supply_na", "array_na", "overhead_na", "mean_error_mv"]
 STEPS_COLUMNS = ["corner", "before_ua", "after_ua", "undershoot_mv", "overshoot_mv", "recovery_us", "recovered",
                  "late_deadzone_events"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured": "as configured"}
