@@ -168,8 +168,8 @@ def write_summary(path, header, figures_of, efficiency, steps):
         "",
         "## Block figures",
         "",
-        "Measured by the model_check testbench at each corner (comparator and reference extracted, other"
-        " blocks schematic, no mismatch).",
+        "Measured by the model_check testbench at each corner, and in the last two rows by the activity"
+        " testbench (comparator and reference extracted, other blocks schematic, no mismatch).",
         "",
         "| Figure | Testbench | Unit | " + " | ".join(names) + " |",
         "|---|---|---|" + "---|" * len(names),

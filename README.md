@@ -184,9 +184,10 @@ and the routing violations.
 `make model` builds the real-number model (`model/dldo_model.sv`, described in `model/README.md`)
 and runs its long record. The model's figures come from the model_check testbench at tt, slow_cold
 and fast_hot, which runs the blocks' testbenches through the corner's models, the model's 1 to 20 uA
-load step and the same step on transistors. The record holds efficiency from 100 nA to 100 uA of load
-and steps from 1 uA to 5, 10, 20, 40, 70 and 90 uA and back, in `results/model.md`,
-`results/model_efficiency.csv` and `results/model_steps.csv`.
+load step and the same step on transistors, and from the activity testbench, which measures the
+blocks' and the logic's current in regulation with VOUT held. The record holds efficiency from
+100 nA to 100 uA of load and steps from 1 uA to 5, 10, 20, 40, 70 and 90 uA and back, in
+`results/model.md`, `results/model_efficiency.csv` and `results/model_steps.csv`.
 
 `make datasheet` writes `doc/datasheet.md` and its plots from the sign-off run in `build/signoff`
 (or under `SIGNOFF_RUN`, another tree's root), whose load-step and start-up waves it plots, and from

@@ -273,9 +273,11 @@ corners as three `signoff sim` commands at once. signoff empties a bench's run f
 starts, so each corner deleted the others' runs and only one finished. Each corner now has a run
 folder of its own (`build/model/model_check_CORNER`).
 
-**Open: efficiency above the transistors'.** The model's supply current is the array's current plus
-the blocks' standby current, the sum of their own testbenches (39.6, 41.4 and 51.7 nA at tt,
-slow_cold and fast_hot). With a 1 uA load the transistors draw 50.7, 52.0 and 54.9 nA beyond the load
-before the step of model_check, with the logic in d_cosim, and the efficiency testbench, which meters
-the gate-level logic as well, gives 92.1 % at tt against the model's 96.2 %. The switching of the
-array drivers and of the logic is not in the model.
+**Model efficiency above the transistors'.** The model's supply current was first the array's current
+plus the blocks' standby current, the sum of their own testbenches (39.6, 41.4 and 51.7 nA at tt,
+slow_cold and fast_hot). With a 1 uA load the efficiency testbench gave 92.1 % at tt against the
+model's 96.2 %. The sum leaves out the switching in regulation: the latch decides every clock period,
+the array drivers follow the dither and the logic switches with them. The activity testbench now
+holds VOUT 5 mV either side of VREF in turn with the logic as kit transistors and measures 85.0,
+77.1 and 118.5 nA beyond the array, of which the logic draws 39.8, 29.4 and 69.1 nA. With that
+figure the model gives 92.2, 92.8 and 89.4 % at 1 uA against 92.1, 93.5 and 90.5 % on transistors.

@@ -29,19 +29,24 @@ corner through the corner's header and the blocks' netlists (comparator and refe
 | latch offset, resolve time, re-arm delay | salatch_check | offset_mv, ready_ns, rearm_us |
 | reference start-up | iref_start | start_us |
 | standby current | dzcomp_delay, salatch_check, array_dc, standby | sum of the blocks' supply currents |
+| current in regulation, record only | activity | overhead_na |
 
 It then runs the model's 1 to 20 uA step, 3.2 ms after power-up as on transistors, and the
 transistor load step of the loadstep testbench up to 100 us after the step, and prints
-`undershoot_error_pct`, the difference of the two undershoots over the transistor one. The
-standby current is the sum of the reference and the logic at rest (`benches/standby.sp`), both
-comparators, the clocked latch and the array's leakage, less the 1 nA of bias that the comparator
-and latch testbenches feed from VIN. It leaves out the switching of the array drivers and the
-logic, so the model's efficiency at light load is higher than the transistors'. model_check prints
-the transistor current beyond a 1 uA load before the step (`circuit_overhead_na`) beside it.
+`undershoot_error_pct`, the difference of the two undershoots over the transistor one. It also
+prints the blocks' standby current at rest, the sum of the reference and the logic at rest
+(`benches/standby.sp`), both comparators, the clocked latch and the array's leakage, less the 1 nA of
+bias that the comparator and latch testbenches feed from VIN.
 
-`make model` runs model_check at each corner, then the long record on the model: efficiency from
-100 nA to 100 uA of steady load, and steps from 1 uA to 5, 10, 20, 40, 70 and 90 uA and back. It
-writes `results/model.md`, `results/model_efficiency.csv` and `results/model_steps.csv`.
+In regulation the latch decides every clock period, the array drivers switch with the dither and the
+logic switches with them, which the sum at rest leaves out. The activity testbench
+(`benches/activity.sp`) holds VOUT 5 mV either side of VREF in turn, one clock period each, with the
+logic as kit transistors on a metered supply, and measures the supply current beyond the array's
+output. The model's record takes that figure as the blocks' current.
+
+`make model` runs model_check and the activity testbench at each corner, then the long record on the
+model: efficiency from 100 nA to 100 uA of steady load, and steps from 1 uA to 5, 10, 20, 40, 70 and
+90 uA and back. It writes `results/model.md`, `results/model_efficiency.csv` and `results/model_steps.csv`.
 
 ## Loop model
 
