@@ -68,8 +68,9 @@ def run_case(binary, figures, vin, before, after, step_at):
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
+    # the record's own files do not count as local changes
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!results"],
+                           cwd=ROOT, capture_output=True, text=True)
     name = head.stdout.strip() or "unknown"
     return name + (" with local changes" if dirty.stdout.strip() else "")
 
