@@ -81,8 +81,11 @@ and the array's bias replica drawn at half length (unit current 530 nA at slow_c
 comparator's an input finger on the wrong side.
 
 The model's 1 to 20 uA undershoot is 114.5, 112.0 and 129.6 mV against 105.5, 102.3 and 122.1 mV on
-transistors (model_check). Its record (`results/model.md`, `make model`) gives efficiency against
-load and steps up and down to 90 uA. `results/corners.md` (commit fbfabbf) ran the load step with
+transistors (model_check). Its record (`results/model.md`, `make model` at commit 738e7de) gives
+efficiency against load and steps up and down to 90 uA. In regulation the blocks and the logic draw
+85.0, 77.1 and 118.5 nA beyond the array's output (activity testbench), and the logic's switching is
+the largest part of it, 39.8, 29.4 and 69.1 nA, against 2.27 nA at rest. With that figure the
+model's efficiency at 1 uA is 92.2, 92.8 and 89.4 %. `results/corners.md` (commit fbfabbf) ran the load step with
 two mismatch samples per corner: no late firing, recovery within 126 us, undershoot within 122 mV.
 `results/testmode.md` records the tester procedure, and `doc/datasheet.md` is generated from this
 run and the model record.
