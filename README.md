@@ -25,7 +25,8 @@ with an integrator behind it. Nothing is trimmed.
 
 Every figure below is from one clean-clone `.ci/run` of commit bd1e0fc (`signoff run` on
 `signoff/dldo.toml`, `signoff/dzcomp.toml` and `signoff/iref.toml`, 28 minutes on 8 cores, exit
-status 0). The comparator and the reference are their extracted layouts in every testbench; the
+status 0). The clean-clone run of d977211 gave every sign-off value the same, in 48 minutes on a
+slower machine (each testbench took 1.6 to 1.7 times as long). The comparator and the reference are their extracted layouts in every testbench; the
 latch, the array and the logic's kit cells are schematics. The closed-loop testbenches run the logic
 in d_cosim. In the quiescent and efficiency testbenches the synthesised netlist as kit transistors
 follows the same inputs on a metered supply, so their current figures hold the logic's own current.
@@ -85,8 +86,12 @@ transistors (model_check). Its record (`results/model.md`, `make model` at commi
 efficiency against load and steps up and down to 90 uA. In regulation the blocks and the logic draw
 85.0, 77.1 and 118.5 nA beyond the array's output (activity testbench), and the logic's switching is
 the largest part of it, 39.8, 29.4 and 69.1 nA, against 2.27 nA at rest. With that figure the
-model's efficiency at 1 uA is 92.2, 92.8 and 89.4 %. `results/corners.md` (commit fbfabbf) ran the load step with
-two mismatch samples per corner: no late firing, recovery within 126 us, undershoot within 122 mV.
+model's efficiency at 1 uA is 92.2, 92.8 and 89.4 %.
+
+`results/corners.md` (commit fbfabbf) ran the load step with two mismatch samples per corner: no
+late firing, recovery within 126 us, undershoot within 122 mV. The latch row holds the nominal latch.
+With mismatch its offset is 2.87 mV (1 sigma, 8 samples at tt, salatch_check at commit 8b154e2,
+outside CI), and three of the eight samples decide 2 mV wrongly, which stands on the pending list.
 `results/testmode.md` records the tester procedure, and `doc/datasheet.md` is generated from this
 run and the model record.
 
