@@ -15,7 +15,7 @@ models of the analog blocks, in Icarus. Its figures come from block runs at the 
 | latch | decision = sign(VREF - VOUT + offset) at the rising clock, ready after the resolve time, ready low 5 ns after the clock falls; no evaluation until the reference has started |
 | re-arm delay | delay_out rises a re-arm delay after delay_in rises, and falls with it |
 | reference | starts its start-up time after VIN first reaches 1.0 V |
-| supply | I_VIN = array current + the blocks' standby current once the reference runs |
+| supply | I_VIN = array current + the blocks' own current once the reference runs (in the record, their current in regulation) |
 
 ## Figures and agreement
 
