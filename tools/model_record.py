@@ -7,7 +7,6 @@ import concurrent.futures
 import csv
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,24 +23,21 @@ RESET_AT = 40e-6
 STEP_AT = 1000e-6
 STOP_AT = 2000e-6
 
-LINE = re.compile(r"^(\w+) (\S+): (.*)$")
+# the figures as the testbench printed them, from its run folder, since signoff's summary line shortens long lists
+PRINTED = {"model_check": "command.log", "activity": "run.log"}
 
 
 def bench_figures(bench, corner):
     """Figures that one testbench prints at one corner."""
     # each run has a folder of its own, because signoff empties its folder first
+    out = f"build/model/{bench}_{corner}"
     result = subprocess.run(["signoff", "sim", "signoff/dldo.toml", bench, "--corner", corner,
-                             "--samples", "0", "--out", f"build/model/{bench}_{corner}"],
-                            cwd=ROOT, capture_output=True, text=True)
-    for line in result.stdout.splitlines():
-        match = LINE.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner and "=" in match.group(3):
-            figures = {}
-            for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
-                figures[name] = float(value)
-            return figures
-    raise RuntimeError(f"{bench} gave no figures at {corner}:\n{result.stdout}{result.stderr}")
+                             "--samples", "0", "--out", out], cwd=ROOT, capture_output=True, text=True)
+    log = ROOT / out / "spec" / bench / corner / PRINTED[bench]
+    figures = model_check.figures_of(log.read_text()) if log.exists() else {}
+    if not figures:
+        raise RuntimeError(f"{bench} gave no figures at {corner}:\n{result.stdout}{result.stderr}")
+    return figures
 
 
 def measure_blocks(corner):
