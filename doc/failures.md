@@ -142,7 +142,8 @@ short of their settling time, and the setup row stays open. A margin on each sid
 clock at tt and fast_hot, but raised the latch's current at 32 kHz to 14.3 and 17.4 nA, and the
 latch testbench's operating point no longer converged at slow_cold. It was not kept.
 
-A third attempt put a settling delay of ten sky130_fd_sc_hd__dlygate4sd3_1 cells (3.85 ns at tt)
+A third attempt, on commit 84509ac and not committed, put a settling delay of ten
+sky130_fd_sc_hd__dlygate4sd3_1 cells (3.85 ns at tt)
 in front of clk_sa for every firing, with a flip-flop set on ready that holds off the next firing
 until the delay has drained. Timed relative to the delay's output in separate OpenSTA sessions on the
 routed layout, the paths from ready and from the firing edges to the base registers closed with 1.6
@@ -258,7 +259,8 @@ feedback pull-down brought the delay_out edge at slow_cold from 23 ns to 0.36 ns
 
 **Open: offset.** The offset is about 2.9 mV (1 sigma, 8 samples at tt) against 2 mV, because the
 pair runs in strong inversion and barely shrinks the latch's own mismatch. Measured again on the
-latch with its margin delay (salatch_check, 8 mismatch samples at tt, 1 mV ramp steps), it is
+latch with its margin delay (salatch_check at commit 8b154e2, 8 mismatch samples at tt, 1 mV ramp
+steps), it is
 2.87 mV, from -2.25 to 6.75 mV, and three of the eight samples decide 2 mV wrongly. The latch testbench
 row holds the nominal latch only, and the closed-loop rows with mismatch stay met.
 
@@ -276,8 +278,9 @@ folder of its own (`build/model/model_check_CORNER`).
 **Model efficiency above the transistors'.** The model's supply current was first the array's current
 plus the blocks' standby current, the sum of their own testbenches (39.6, 41.4 and 51.7 nA at tt,
 slow_cold and fast_hot). With a 1 uA load the efficiency testbench gave 92.1 % at tt against the
-model's 96.2 %. The sum leaves out the switching in regulation: the latch decides every clock period,
+model's 96.2 % (make model at commit 959af4c). The sum leaves out the switching in regulation: the latch decides every clock period,
 the array drivers follow the dither and the logic switches with them. The activity testbench now
-holds VOUT 5 mV either side of VREF in turn with the logic as kit transistors and measures 85.0,
+holds VOUT 5 mV either side of VREF in turn with the logic as kit transistors, and `make model` at
+commit 738e7de measured 85.0,
 77.1 and 118.5 nA beyond the array, of which the logic draws 39.8, 29.4 and 69.1 nA. With that
 figure the model gives 92.2, 92.8 and 89.4 % at 1 uA against 92.1, 93.5 and 90.5 % on transistors.
