@@ -325,7 +325,7 @@ simulation that shows them.
        decision did not change, so silicon could store a half-settled sum.
      - blocker
      - The comparators and every other asynchronous input are sampled when the latch fires, and
-       ready reaches the state registers through seven kit delay cells, so the commit follows the
+       ready reaches the state registers through nine kit delay buffers, so the commit follows the
        datapath at every corner. The adder's carries are wide ANDs of base bits that settle before
        the fire. The stock flow times the samples against the commit as a clock generated from the
        fire, with no false path or bound on those paths.
@@ -436,3 +436,10 @@ and 39 was then given to a fresh reviewer with the specification alone, whose fi
        covered by the edge sweep; no check of their own.
      - make flow (setup_slack_fast_loop_ns)
      - partly
+   * - 47
+     - The settling chain's dlygate4sd3_1 cells each leak 0.8 uA at ss, 1.8 V and 70 C, giving
+       15 % efficiency at 1 uA.
+     - blocker
+     - Nine clkdlybuf4s50_1 buffers, which leak picoamperes at every crossing.
+     - row efficiency_1ua_slow_hot_high; make flow
+     - yes

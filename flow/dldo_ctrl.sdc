@@ -5,17 +5,20 @@ current_design dldo_ctrl
 set latch_resolve 2.7
 set latch_reset 0.5
 
-# Shortest time from one commit to the next: the commit falls one settling delay after ready, and
-# the next commit comes a resolve and another settling delay after the fire. The settling delay is
-# seven kit delay cells, 12.7 ns at ss, -40 C and 1.40 V and 2.5 ns at ff, 100 C and 1.95 V. The
-# stock flow times both corners with the slow figure; the flow script times the fast corner again
-# with its own (SETTLE_NS).
-if {[info exists ::env(SETTLE_NS)]} {
-  set settle $::env(SETTLE_NS)
+# Shortest time from one fire to the next: a resolve and the chain's rising delay bring the commit,
+# which clears the fire, and the next fire waits for the commit to fall, a precharge and the chain's
+# falling delay after that. The settling delay is nine kit delay buffers, 14.9 ns rising and
+# 12.5 ns falling at ss, -40 C and 1.40 V, and 2.9 and 2.7 ns at ff, 100 C and 1.95 V, each the
+# routed chain's with the early derate. The stock flow times both corners with the slow figures;
+# the flow script times the fast corner again with its own (SETTLE_RISE_NS, SETTLE_FALL_NS).
+if {[info exists ::env(SETTLE_RISE_NS)] && [info exists ::env(SETTLE_FALL_NS)]} {
+  set settle_rise $::env(SETTLE_RISE_NS)
+  set settle_fall $::env(SETTLE_FALL_NS)
 } else {
-  set settle 12.7
+  set settle_rise 14.9
+  set settle_fall 12.5
 }
-set fire_period [expr {2.0 * $settle + $latch_resolve + $latch_reset}]
+set fire_period [expr {$settle_rise + $settle_fall + $latch_resolve + $latch_reset}]
 
 set output_bound 50.0
 

@@ -40,9 +40,10 @@ module dldo_clock_gate (
 
 endmodule
 
-// Settling delay from ready to the commit. The chain is the kit's own delay cell, so it slows
+// Settling delay from ready to the commit. The chain is the kit's own delay buffer, so it slows
 // with the datapath over process, supply and temperature; its length is set by the stock flow's
-// setup check at the slow Liberty corner.
+// setup check at the slow Liberty corner. The kit's dlygate4sd3 is not used: the 0.42/0.5 um hvt
+// PMOS in it fails the model's parameter check at ss and leaks about 0.8 uA at 1.8 V and 70 C.
 module dldo_settle_delay #(
   parameter int Stages = 6
 ) (
@@ -56,15 +57,15 @@ module dldo_settle_delay #(
   assign chain[0] = ready;
 
   for (genvar stage = 0; stage < Stages; stage++) begin : settle
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 delay_cell (.A(chain[stage]), .X(chain[stage + 1]));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 delay_cell (.A(chain[stage]), .X(chain[stage + 1]));
   end
 
   assign commit = chain[Stages];
 `elsif VERILATOR
   assign commit = ready;
 `else
-  // about 0.5 ns a stage at tt
-  assign #(0.5 * Stages) commit = ready;
+  // about 0.45 ns a stage at tt
+  assign #(0.45 * Stages) commit = ready;
 `endif
 
 endmodule

@@ -25,7 +25,7 @@ module dldo_ctrl (
   localparam logic [4:0] FastRun      = 5'd16;
   localparam logic [4:0] QuietMax     = 5'd31;
   localparam int         Kick         = 32;
-  localparam int         SettleStages = 7;
+  localparam int         SettleStages = 9;
 
   // The latch is fired through one path and answers with ready. Each fire is taken in four stages:
   //   request  levels from the comparators, CLK32K, the re-arm delay and the run state ask for a fire

@@ -18,8 +18,8 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky13
 
 # The logic's handshake is self-timed, so its shortest commit period follows the settling delay of
 # the corner. The stock flow times both corners with the slow corner's period; the routed block is
-# timed again at the fast corner with the fast settling delay (ns).
-SETTLE_FAST_NS = 2.5
+# timed again at the fast corner with the fast settling delays, rising and falling (ns).
+SETTLE_FAST_NS = (2.9, 2.7)
 
 
 def fail(message):
@@ -110,7 +110,7 @@ def fast_loop_slack(results, work):
         'puts "worst_setup [sta::time_sta_ui [sta::worst_slack_cmd max]]"',
         "",
     ]))
-    environment = dict(os.environ, SETTLE_NS=str(SETTLE_FAST_NS))
+    environment = dict(os.environ, SETTLE_RISE_NS=str(SETTLE_FAST_NS[0]), SETTLE_FALL_NS=str(SETTLE_FAST_NS[1]))
     result = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True,
                             env=environment, timeout=600)
     (work / "fast_loop.log").write_text(result.stdout + result.stderr)

@@ -152,7 +152,7 @@ while the dither bit is set, plus the kick. It saturates at 0 and 127.
 The logic is self-timed around the latch. A request (a comparator, a CLK32K edge, the end of the
 re-arm delay or a fresh start) sets a firing latch that drives the latch's clock. The fire samples
 the comparators and every other asynchronous input into registers, and ready reaches the state
-registers through seven kit delay cells, so the state is committed only after the datapath has
+registers through nine kit delay buffers, so the state is committed only after the datapath has
 settled from the samples at every corner. The commit clears the firing latch, and a request that
 arrived meanwhile fires once the commit has fallen, so no comparator rise is lost. Clock gates give
 the commit only to the registers that change, and CLK32K selects between two codes that move only at

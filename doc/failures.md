@@ -145,15 +145,15 @@ meant to bring the logic's current in regulation from 39.8 nA to its budget of 1
 testbench at tt (VOUT held 5 mV either side of VREF, one decision a clock period, the gate-level
 netlist metered beside the d_cosim loop, signoff sim on the logic of commit ccee56a) gave 41.7 nA, against 4.9 nA at
 rest in the quiescent testbench, so each decision still draws about 1.1 pC. The seven delay cells
-account for about 0.16 pC of it by their Liberty energy. Where the rest goes was not traced, and the
+of that logic accounted for about 0.16 pC of it by their Liberty energy. Where the rest goes was not traced, and the
 metered copy's own handshake does not drive the latch, so its state may drift from the loop's.
 
 **Logic larger than its budget.** The first synthesis gave 341 cells against a budget of 150. One
 shared saturating adder now serves the search step and the integrator, and the array code is a
 single add of the dither and clock phase, which gives 243 cells. The rules of the corners work
 brought it to 290, and the rests at the ends of the range and the rise clamp to 309. The sampled,
-self-timed control added seven delay cells, four clock gates, three set latches and a one-hot step
-adder, 445 cells in all. The count is still over budget.
+self-timed control added a settling chain, four clock gates, three set latches and a one-hot step
+adder, 447 cells in all with the nine delay buffers of the chain. The count is still over budget.
 
 **Ready reached the base registers before their data.** The stock flow's timing (make flow) gave
 -17.96 ns of setup slack at the slow corner. The adder from the decision, the comparators and the
@@ -239,6 +239,31 @@ second step waits a whole delay.
 register while CLK32K was low, so each rising edge released that clear and fired the latch at
 once. In a gate-level closed-loop run at tt the register sometimes missed the fire and the latch
 fired twice per clock period. Each CLK32K edge now toggles a flag that the fire samples.
+
+**Settling chain leaked at slow transistors and high supply.** The seven sky130_fd_sc_hd__dlygate4sd3_1
+cells of the settling chain each hold the pfet_01v8_hvt size of 0.42 by 0.5 um, whose ss model
+fails the simulator's parameter check and, with the check off as sign-off loads the kit, conducts
+about 0.8 uA when off at 1.8 V and 70 C. The efficiency testbench at ss, 1.8 V and 70 C (signoff sim
+on the logic of commit a3237fe, row efficiency_1ua_slow_hot_high) gave 15.31 % at 1 uA and
+5483.7 nA beyond a 100 nA load. The locked corners pair ss with 1.4 V and 0 C only, where the chain
+drew about 42 nA. The chain is now nine sky130_fd_sc_hd__clkdlybuf4s50_1 buffers, whose models pass
+the check at tt, ss, ff, sf and fs. They rise in 14.9 ns and fall in 12.5 ns at the slow Liberty
+corner, so the fire period of the constraints now adds the two edges instead of doubling one. The
+same efficiency run on the new chain gave 91.73 % and 34.04 nA.
+Static current of the whole gate-level logic (nA), reset held low and ready low, each an operating
+point followed by 300 ns with the inputs held, typical resistors and capacitors, outside CI:
+
+| Transistors, VIN | 0 C, seven dlygate4sd3_1 | 70 C, seven dlygate4sd3_1 | 0 C, nine clkdlybuf4s50_1 | 70 C, nine clkdlybuf4s50_1 |
+|---|---|---|---|---|
+| tt, 1.4 V | 2.20 | 2.81 | 2.21 | 2.82 |
+| tt, 1.8 V | 3.68 | 4.50 | 3.70 | 4.52 |
+| ss, 1.4 V | 44.2 | 393.7 | 2.18 | 2.37 |
+| ss, 1.8 V | 2137 | 5453 | 3.60 | 3.83 |
+| ff, 1.4 V | 2.27 | 8.04 | 2.28 | 8.07 |
+| ff, 1.8 V | 3.85 | 13.06 | 3.86 | 13.12 |
+
+A plain operating point left some latches between states in a first pass, with currents up to
+41 uA, so each figure is taken after the transient.
 
 **Dropout measured on a ramp.** The full-load row took the load at the first sample after the ramp
 crossed 80 uA and returned 80.07 uA, a figure of the loop's tracking. It now holds loads in steps and
