@@ -65,9 +65,8 @@ corner at which the specification does not state the row.
 
 The logic and flow rows run once, at no process corner of their own; the flow times the slow and
 fast Liberty itself and the fast corner again at its own commit period (0.91 ns in the same run's
-flow log). The start-up peak row is missed because the array's bias detector is not in the
-regulator yet, so the array turns on at reset release while the reference holds the limiter gate
-line at ground. It stands on the pending list (`signoff/pending`).
+flow log). The start-up peak row is missed, for the reasons given under Known limits, and stands on
+the pending list (`signoff/pending`).
 
 At no load the logic draws 4.93 nA of the 37.54 nA. In regulation with VOUT held 5 mV either side of
 VREF, one decision a clock period, the metered gate-level logic draws 41.7 nA at tt (activity
@@ -233,14 +232,27 @@ prints that list.
 
 The array cannot sink current, so a fall in load recovers at the rate the load discharges the
 1 nF capacitor. At no load the power-up search leaves VOUT above the high threshold, where the
-latch rests with the base at zero until a load pulls VOUT back into the deadzone. The array's bias
-detector is not built, so the logic's bias-ready input is tied high and the array turns on at
-reset release while the reference still holds the limiter gate line at ground: VOUT overshoots by
-152.8 to 156.9 mV after power-up (startup testbench, clean-clone CI of 5ae73eb). Load steps beyond the kick's reach (above about 40 uA) undershoot by more than
-200 mV, and a fall from a heavy load overshoots until the load has discharged the capacitor. After power-up the array's unit current is within 2 % of its final value only 1.9
-to 3.0 ms later (bias_settle testbench), so the load step, the heavy-load steady rows and the
-full-load steps are taken after 3.2, 3.5 and 1.92 ms. The full list of open items, with figures, is
-`signoff/pending`, and the design failures met so far are in `doc/failures.md`.
+latch rests with the base at zero until a load pulls VOUT back into the deadzone.
+
+The array's bias detector is not built, so the logic's bias-ready input is tied high. With VIN
+rising in 20 us and RESET_N released at 40 us, the array turns on while the reference still holds
+the limiter gate line at ground, and VOUT overshoots by 152.8 to 156.9 mV into 10 uA (startup
+testbench, clean-clone CI of 5ae73eb). A 1 ms supply ramp also overshoots by more than 150 mV at
+tt and fast_hot, although the reference is then within 10 % of its final current by the ramp's end
+at tt and slow_cold and 23.1 us after it at fast_hot (iref_start testbench, signoff sim on commit
+0445149). With RESET_N released 20 us after VIN is up and 1 uA, VOUT peaks 340.1, 111.7 and
+350.0 mV above 1.0 V at tt, slow_cold and fast_hot (startup testbench with VIN and VREF ramped over
+1 ms, signoff sim outside CI on commit a3237fe). That overshoot comes from the power-up search
+itself, which the bias detector does not change. While VOUT climbs from 0 V the kick and the doubling
+search carry the array far above the load (VOUT crosses 1.0 V at about 35 mV/us into 1 nF at tt),
+and VOUT goes on rising for about 35 us after the high comparator fires.
+
+Load steps beyond the kick's reach (above about 40 uA) undershoot by more than 200 mV, and a fall
+from a heavy load overshoots until the load has discharged the capacitor. After power-up the array's
+unit current is within 2 % of its final value only 1.9 to 3.0 ms later (bias_settle testbench), so
+the load step, the heavy-load steady rows and the full-load steps are taken after 3.2, 3.5 and 1.92
+ms. The full list of open items, with figures, is `signoff/pending`, and the design failures met so
+far are in `doc/failures.md`.
 
 ## Tools
 
