@@ -9,8 +9,13 @@ vcontrol control_source 0 pwl 0 0 20u {vdd}
 rcontrol control_source vin_control 2
 xdut vin vin_control 0 vout vref clk32k reset_n test_mode test_clk test_data cmp_lo_pin cmp_hi_pin dldo_core
 
+* The logic's supply is metered through 1 kOhm into 100 pF, so that each edge's charge reaches the
+* source as a pulse of about 100 ns, and the supply dips by about 10 mV at a decision. Through 2 Ohm
+* the trapezoidal rule rang on the cells' edge currents, and the window's average moved by several
+* nanoamperes with the time steps that the rest of the circuit set.
 vlogic logic_source 0 pwl 0 0 20u {vdd}
-rlogic logic_source vin_logic 2
+rlogic logic_source vin_logic 1k
+clogic vin_logic 0 100p
 xlogic vin_logic 0 clk32k reset_n vin_logic test_mode test_clk test_data xdut.below xdut.above xdut.decision
 + xdut.ready xdut.delay_out logic_code6 logic_code5 logic_code4 logic_code3 logic_code2 logic_code1
 + logic_code0 logic_clk_sa logic_delay_in logic_lo_pin logic_hi_pin dldo_ctrl_gates

@@ -265,6 +265,17 @@ point followed by 300 ns with the inputs held, typical resistors and capacitors,
 A plain operating point left some latches between states in a first pass, with currents up to
 41 uA, so each figure is taken after the transient.
 
+**Metered logic current moved with the time steps.** With the nine-buffer settling chain the
+quiescent testbench gave 41.46 nA at tt (8.84 nA of it the logic's) against 37.54 nA (4.93) on the
+previous logic, although ready did not move in the measured window and the extra charge came at the
+CLK32K edges (about 100 fC per edge against 45). The gate-level logic alone, driven as in that
+window, draws the same charge per clock period with either chain: 92.5 and 92.8 fC with the
+trapezoidal rule and 126.3 and 126.5 fC with Gear through the 2 Ohm meter. The trapezoidal rule
+rang on the cells' edge currents, so the window's average depended on the time steps. Through
+1 kOhm into 100 pF the four cases give 92.7 to 95.0 fC, and the quiescent testbench gives 4.90 nA
+on the previous logic and 4.74 nA on the new one (signoff sim at tt, outside CI). The current
+testbenches now meter the logic that way.
+
 **Dropout measured on a ramp.** The full-load row took the load at the first sample after the ramp
 crossed 80 uA and returned 80.07 uA, a figure of the loop's tracking. It now holds loads in steps and
 takes the largest whose judged clock-period means all stay at 0.95 V or more: 140 uA at slow_cold
